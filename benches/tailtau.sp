@@ -1,0 +1,31 @@
+* Snavel tail filter time constant
+.include benches/divload.sp
+
+* supply and reference with its source resistance
+Vsup vdd 0 {vdd}
+Iref 0 iref dc 250u ac 1
+Rref iref 0 1meg
+
+* tail with its real loads: the pair at its balanced point, the buffer and its divider load on VB
+Xtail iref s vb 0 tail
+Xpair vdd vdd vdd vdd s 0 pair
+Xbuf vdd vdd outp outn vb vdd 0 buffer
+Xload outp outn vdd 0 divload
+
+.control
+ac dec 100 1k 10g
+let gate = mag(v(xtail.g))
+meas ac gdc find gate at=1e3
+let level = gdc / sqrt(2)
+
+* find the -3 dB point and print nothing when it is missing
+let f3 = -1
+meas ac f3 when gate=$&level fall=1
+if f3 > 0
+  let tau = 1e9 / (2 * pi * f3)
+  echo "tau_ns = $&tau"
+else
+  echo "no -3 dB point found"
+end
+.endc
+.end

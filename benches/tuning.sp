@@ -1,0 +1,24 @@
+* Snavel tuning range of the four bands
+.param vtune=0.6 bit0=0 bit1=0
+.include benches/powered.sp
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(xdut.tp) v(xdut.tn) v(vt)
+let supply = @vsup[dc]
+foreach code 0 1 2 3
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2)
+  alter vbit0 dc = bit0 * supply
+  alter vbit1 dc = bit1 * supply
+  foreach tune 0.1 0.35 0.6 0.8 0.9 1.0 1.1
+    alter vtune dc = $tune
+    tran 1p 30n 0 2p
+    let vtank = v(xdut.tp) - v(xdut.tn)
+    wrdata tuning_{$code}_{$tune}.dat vtank v(vt)
+    destroy
+  end
+end
+.endc
+.end

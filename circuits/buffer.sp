@@ -1,0 +1,19 @@
+* Output buffer
+.subckt buffer INP INN OUTP OUTN VB VDD VSS
+
+* followers
+XMFP VDD INP OUTP OUTP sg13_lv_nmos w=40u l=0.13u ng=8   ; min L, width sets VGS for sink headroom at about 20 fF on the tank
+XMFN VDD INN OUTN OUTN sg13_lv_nmos w=40u l=0.13u ng=8   ; bulk on source in its own isolated p-well, no body effect
+
+* isolate the follower wells
+XIBP OUTP VDD VSS isolbox w=12u l=12u                    ; encloses one follower and its p-well ring, n-well ring on VDD
+XIBN OUTN VDD VSS isolbox w=12u l=12u                    ; its p-well junction loads the output, not the tank
+
+* current sinks
+XMSP OUTP VB VSS VSS sg13_lv_nmos w=120u l=1.2u ng=12   ; 12 tail unit fingers (10u/1.2u), 3x the 4-finger diode, 0.75 mA
+XMSN OUTN VB VSS VSS sg13_lv_nmos w=120u l=1.2u ng=12   ; 12 tail unit fingers (10u/1.2u), 3x the 4-finger diode, 0.75 mA
+
+* output routes to the divider
+XCWP OUTP VSS cparasitic c=10f                           ; about 50 um of routing
+XCWN OUTN VSS cparasitic c=10f                           ; about 50 um of routing
+.ends buffer

@@ -1,0 +1,49 @@
+"""Waveform cases for the measurement tests"""
+# This script generates every .dat file in tests/cases/. Run it from the project root: python3 tests/cases/make_cases.py
+
+from pathlib import Path
+
+import numpy as np
+
+FOLDER = Path(__file__).parent
+FREQUENCY = 2.4837e9
+AMPLITUDE = 0.2173
+
+
+def write(name, header, columns, rows=None):
+    table = np.column_stack(columns)
+    lines = [" ".join(header)] + [" ".join(f"{value:.9e}" for value in row) for row in table[:rows]]
+    (FOLDER / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+# Known-answer sine, sampled every 8 ps with an odd phase
+time = np.arange(0, 20e-9, 8e-12)
+sine = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * time + 0.37)
+vt = np.full_like(time, 0.6)
+write("sine.dat", ["time", "vdiff", "vt"], [time, sine, vt])
+
+# Same sine with VT drifting 2 mV across the run
+write("vt_drift.dat", ["time", "vdiff", "vt"], [time, sine, 0.6 + 2e-3 * time / time[-1]])
+
+# Oscillation whose frequency slides 200 ppm across the run
+slide = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (time + 100e-6 / 20e-9 * time**2 / 2) + 0.37)
+write("chirp.dat", ["time", "vdiff", "vt"], [time, slide, vt])
+
+# Flat line: a tank that never started
+write("flat.dat", ["time", "vdiff", "vt"], [time, np.zeros_like(time), vt])
+
+# Start-up: amplitude growing from 1 mV with a 3 ns time constant, capped at 0.3 V
+envelope = np.minimum(1e-3 * np.exp(time / 3e-9), 0.3)
+write("startup.dat", ["time", "vdiff", "vt"], [time, envelope * np.sin(2 * np.pi * FREQUENCY * time), vt])
+
+# Garbled files
+(FOLDER / "empty.dat").write_text("")
+print("wrote empty.dat")
+text = (FOLDER / "sine.dat").read_text().splitlines()
+(FOLDER / "truncated.dat").write_text("\n".join(text[:200]) + "\n" + text[200][:20] + "\n")
+print("wrote truncated.dat")
+(FOLDER / "text.dat").write_text("\n".join(text[:100] + ["1.0e-9 oscillating 0.6"] + text[101:200]) + "\n")
+print("wrote text.dat")
+(FOLDER / "nan.dat").write_text("\n".join(text[:100] + ["5.0e-10 nan 0.6"] + text[101:200]) + "\n")
+print("wrote nan.dat")
