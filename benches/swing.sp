@@ -1,13 +1,20 @@
-* Snavel tank swing and device stress at the top of the band
+* Snavel tank swing and device stress in every band
 .param vtune=1.1 bit0=0 bit1=0
 .include benches/powered.sp
 
 .control
-foreach tune 1.1 0.1
-  alter vtune dc = $tune
-  tran 1p 30n 0 2p
-  write swing_{$tune}.raw
-  destroy
+let supply = @vsup[dc]
+foreach code 0 1 2 3
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2)
+  alter vbit0 dc = bit0 * supply
+  alter vbit1 dc = bit1 * supply
+  foreach tune 1.1 0.1
+    alter vtune dc = $tune
+    tran 1p 30n 0 2p
+    write swing_{$code}_{$tune}.raw
+    destroy
+  end
 end
 listing e > flat.lst
 .endc

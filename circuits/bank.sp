@@ -2,18 +2,21 @@
 .subckt bank P N B0 B1 VDD VSS
 
 * fixed oxide part, PMOS in strong inversion
-* Gate at VSS and well on the tank hold it in strong inversion at every supply. Its
-* capacitance falls about 180 ppm/K there and carries most of the tank's compensation.
-XFP P VSS P P sg13_lv_pmos w=325u l=0.2u ng=130
-XFN N VSS N N sg13_lv_pmos w=325u l=0.2u ng=130
+* Well on the tank and gate about 0.8 V below it, so the channel stays inverted over the whole
+* swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing.
+XFP P FG P P sg13_lv_pmos w=730u l=0.2u ng=292
+XFN N FG N N sg13_lv_pmos w=730u l=0.2u ng=292
 
-* fixed cap_cmim between the tank nodes
-* 0.19 pF across, 0.37 pF a side. Sized against the oxide so that the 2.5 GHz setting
-* keeps its VT within 0.03 V from ss to ff at 1.2 V.
-XCF P N cap_cmim w=11.1u l=11.1u
+* fixed part gate bias, 0.4 V at 1.2 V
+* rhigh above rsil makes the gate rise about 1.4 mV/K, which moves the oxide toward its
+* inversion shoulder as the die heats. From the C-V map the capacitance then falls about
+* 450 ppm/K and carries the coil's share of the compensation. 200 uA keeps the gate node's
+* time constant near 5 ns.
+XRT VDD FG VSS rhigh w=1u l=2.5u b=0
+XRB FG VSS VSS rsil w=0.5u l=143u b=0
 
 * bit 0, one unit of 0.45 pF a side
-* The switch width balances on-Q (41 at tt) against off residue (9.9 % at tt).
+* The switch width balances on-Q against off residue.
 XC0P P P0 cap_cmim w=17.3u l=17.3u
 XC0N N N0 cap_cmim w=17.3u l=17.3u
 XS0 P0 B0 N0 VSS sg13_lv_nmos w=96u l=0.13u ng=48
@@ -36,6 +39,19 @@ XL1P P1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XL1N N1 B1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XH1P P1 B1 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XH1N N1 B1 VDD VDD sg13_lv_pmos w=0.3u l=1u
+
+* damping of the two upper bands
+* With bit 1 off the PMOS joins the resistors across the tank, about 0.7 kohm in all. The
+* coil's Rp grows as f^2, so codes 0 and 1 would otherwise swing past 300 mV. The switch sits
+* at the differential midpoint and sees only common mode. The nominal band is not damped.
+XRLP P LP VSS rppd w=2u l=2.4u b=0
+XSL LP B1 LN VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XRLN LN N VSS rppd w=2u l=2.4u b=0
+
+* damping of every band
+* About 4 kohm across the tank takes 10 % off the top of the nominal band's swing, which
+* otherwise reaches 300 mV at VT 1.1 V cold. It costs about 1 dB of phase noise.
+XRD P N VSS rppd w=1u l=15u b=0
 
 * estimated wire loads
 XCWP P VSS cparasitic c=15f

@@ -10,8 +10,8 @@ XIBP OUTP VDD VSS isolbox w=12u l=12u                    ; encloses one follower
 XIBN OUTN VDD VSS isolbox w=12u l=12u                    ; its p-well junction loads the output, not the tank
 
 * current sinks
-XMSP OUTP VB VSS VSS sg13_lv_nmos w=120u l=1.2u ng=12   ; 12 tail unit fingers (10u/1.2u), 3x the 4-finger diode, 0.75 mA
-XMSN OUTN VB VSS VSS sg13_lv_nmos w=120u l=1.2u ng=12   ; 12 tail unit fingers (10u/1.2u), 3x the 4-finger diode, 0.75 mA
+XMSP OUTP VB VSS VSS sg13_lv_nmos w=96u l=0.96u ng=12   ; 12 tail units (8u/0.96u), 3x the diode's 4-unit equivalent, 0.75 mA
+XMSN OUTN VB VSS VSS sg13_lv_nmos w=96u l=0.96u ng=12   ; 12 tail units (8u/0.96u), 3x the diode's 4-unit equivalent, 0.75 mA
 
 * output routes to the divider
 XCWP OUTP VSS cparasitic c=10f                           ; about 50 um of routing

@@ -1,29 +1,36 @@
 * Tail mirror
 .subckt tail IREF S VB VSS
 
-* Reference diode, 4 units of w=10u l=1.2u
-* Every mirror device repeats this unit. It keeps VDSsat near 0.2 V for the ss_cold headroom,
-* and L stops at 1.2u because the gate capacitance of longer units pushes tau past 5 ns at ss_hot.
-XMD IREF IREF VSS VSS sg13_lv_nmos w=40u l=1.2u ng=4
+* Every mirror device repeats the unit w=8u l=0.96u. Its W/L of 8.3 keeps VDSsat near 0.2 V,
+* and its area, 0.64 of the former 10u/1.2u unit's, keeps tau under 4 ns at every corner.
 
-* Filter to the tail gate
-* The tail's 3.3 pF of gate capacitance and the diode's 1/gm set most of the time constant,
-* so the resistor and capacitor are small trims. The capacitor also holds the gate against
-* the 2f0 ripple that S couples through the tail's Cgd.
-XR IREF G VSS rppd w=2u l=1u b=0
+* reference branch
+XRL IREF D VSS rppd w=1u l=5u b=0                        ; 1.35 kohm, IREF x R puts X near 0.3 V, just over the diode's VDSsat
+XMCR D IREF X VSS sg13_lv_nmos w=20u l=0.3u ng=2         ; 2 cascode units of 10u/0.3u, short and wide for VDSsat under 0.23 V
+XMD1 X D M1 VSS sg13_lv_nmos w=96u l=0.96u ng=12         ; 12 parallel by 3 in series: the W/L of 4 units with the gate area of 36
+XMD2 M1 D M2 VSS sg13_lv_nmos w=96u l=0.96u ng=12        ; the diode's flicker noise dominates the tail's drain noise, so its area sets the corner
+XMD3 M2 D VSS VSS sg13_lv_nmos w=96u l=0.96u ng=12
+
+* filter to the tail gate
+* The tail's 2.1 pF of gate capacitance and the diode's 1/gm set most of the time constant,
+* so the resistor and capacitor are small trims. The resistor's noise is part of the white floor.
+XR D G VSS rppd w=2u l=1u b=0
 XC G VSS cap_cmim w=10u l=10u
 
-* Tail, 40 units for 2.5 mA
-XMT S G VSS VSS sg13_lv_nmos w=400u l=1.2u ng=40
+* tail and its cascode
+XMT T G VSS VSS sg13_lv_nmos w=320u l=0.96u ng=40        ; 40 units for 2.5 mA, 10x the diode's 4-unit equivalent
+XMCT S IREF T VSS sg13_lv_nmos w=200u l=0.3u ng=20       ; 20 cascode units, 10x the reference's, hold T at X whatever S does
 
 * VB feed to the buffer sinks
 * VB is taken from the diode node, so that IREF charges the sinks' gates directly and their
 * kickback reaches the tail gate only through the filter. The resistor isolates the route.
-XRB IREF VB VSS rppd w=1u l=1u b=0
+XRB D VB VSS rppd w=1u l=1u b=0
 
-* Wire loads
+* wire loads
 XCWB VB VSS cparasitic c=20f
-XCWD IREF VSS cparasitic c=5f
+XCWD D VSS cparasitic c=5f
+XCWA IREF VSS cparasitic c=5f
 XCWG G VSS cparasitic c=5f
+XCWT T VSS cparasitic c=5f
 XCWS S VSS cparasitic c=10f
 .ends tail

@@ -2,18 +2,19 @@
 .subckt varactor P N VT VSS
 
 * A devices, gate on the tank and well on the common node
-* l=0.2u gives the accumulation branch its 2:1 swing while keeping the channel short for Q.
-XAP COM P COM COM sg13_lv_pmos w=220u l=0.2u ng=88
-XAN COM N COM COM sg13_lv_pmos w=220u l=0.2u ng=88
+* They carry most of the tuning, from VT 0.1 to 0.6 V, so 2.5 GHz sits near the top of the
+* nominal band and the bands above it stay narrow. l=0.2u keeps the 2:1 accumulation swing.
+XAP COM P COM COM sg13_lv_pmos w=540u l=0.2u ng=216
+XAN COM N COM COM sg13_lv_pmos w=540u l=0.2u ng=216
 
 * B devices, gate on the common node and well on the tank
-* Three times the A width at l=0.16u. The B devices then hold the net drift near zero from
-* VT 0.3 to 0.6 V, and their slope at zero bias keeps the tuning monotonic up to VT = VDD.
-XBP P COM P P sg13_lv_pmos w=660u l=0.16u ng=264
-XBN N COM N N sg13_lv_pmos w=660u l=0.16u ng=264
+* Small on purpose, since their inversion edge drifts fastest with heat. Their slope near
+* zero bias still keeps the tuning monotonic at VT 1.1 V and 1.08 V.
+XBP P COM P P sg13_lv_pmos w=100u l=0.16u ng=40
+XBN N COM N N sg13_lv_pmos w=100u l=0.16u ng=40
 
 * common node bias from VT
-* About 2 kohm, since its noise reaches the common node unfiltered, as the VT source's does.
+* About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
 XRC VT COM VSS rppd w=2u l=3u b=0
 
 * estimated wire loads

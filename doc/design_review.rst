@@ -72,7 +72,7 @@ figure of merit).
    * - DR10
      - The mirror runs high at 1.32 V, which lifts the swing at ff_cold.
      - S
-     - Open. A plain mirror gives 2.58 to 2.86 mA (see F3).
+     - The tail is cascoded (see F3) and holds 2.52 to 2.54 mA at every corner.
      - ``swing`` at ff_cold
    * - DR11
      - Near VT = VDD the B devices turn the tuning curve over.
@@ -131,13 +131,15 @@ figure of merit).
      - The tail's drain sits 0.3 to 0.5 V above the diode, so a plain mirror gives 2.58 to
        2.86 mA against 2.5 mA within 3 %.
      - S
-     - Open.
+     - Both branches are cascoded, with the reference's cascode source set by IREF through an
+       rppd. The oscillating VCO then draws 2.52 to 2.54 mA from its tail at every corner.
      - ``swing`` at ff_cold, ``startup`` power
    * - F4
      - The diode's noise reaches the tail 100 times in power and the filter cannot act at 1 MHz,
        so the tail's flicker corner is near 500 kHz, not 300 kHz.
      - M
-     - Open. It costs about 1.5 dB in the Leeson term.
+     - The diode is a composite of 12 units in parallel by 3 in series, the W/L of 4 units with
+       the gate area of 36. The corner is about 233 kHz.
      - ``pn``
    * - F5
      - ``uic`` starts the hidden node behind cap_cmim's series resistance at 0 V, which collapses
@@ -196,3 +198,17 @@ figure of merit).
      - M
      - ``tailtau`` loads VB with the buffer itself.
      - ``tailtau``
+   * - F15
+     - A cascoded tail stacks two saturation voltages under S, so the architecture's 0.3 V of
+       tail headroom at ss_cold cannot hold. About 0.14 V of the stack's margin is left.
+     - M
+     - Accepted. The tail current stays within 1.7 % of 2.5 mA at every corner with the tank
+       swinging, which is what the headroom was for.
+     - ``startup`` power, ``swing``
+   * - F16
+     - At ss_cold the buffer's output falls to 0.18 V at the bottom of its swing, so its sinks
+       keep only 0.02 V over their saturation voltage, not 0.1 V.
+     - M
+     - Open. A mirror unit of twice the W/L gains nothing there and doubles the flicker corner.
+       The buffer's output level must rise, which is a buffer change.
+     - buffer runs at ss_cold

@@ -30,10 +30,17 @@ def supply():
 def startup():
     wave = vco.load(folder() / "startup.dat")
     time, start, stop = wave["time"], *STARTUP_WINDOW
+    power = supply() * (vco.average(time, wave["isup"], start, stop) + IREF)
+    if vco.flat(time, wave["vbuf"], start, stop):
+        # A VCO that never starts is a result, not an unreadable waveform: no cycle is counted.
+        print("no oscillation: the output stays within 2 mV, so no cycle is counted", file=sys.stderr)
+        print("f_ghz = 0")
+        print(f"vbuf_mv = {np.ptp(wave['vbuf'][vco.window(time, start, stop)]) / 2 * 1e3:.3f}")
+        print(f"p_mw = {power * 1e3:.4f}")
+        return
     vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vbuf"])
     frequency = vco.frequency(time, wave["vbuf"], start, stop)
     smallest, _ = vco.worst(vco.cycle_peaks(time, wave["vbuf"], start, stop))
-    power = supply() * (vco.average(time, wave["isup"], start, stop) + IREF)
     tank, _ = vco.worst(vco.cycle_peaks(time, wave["vtank"], start, stop))
     print(f"f_ghz = {frequency / 1e9:.6f}")
     print(f"vbuf_mv = {smallest * 1e3:.2f}")
@@ -49,18 +56,22 @@ def startup():
 def swing():
     instances = spice.devices(folder() / "flat.lst")
     largest_swing, largest_stress = 0.0, 0.0
-    for tune in ("1.1", "0.1"):
-        vectors = spice.read_raw(folder() / f"swing_{tune}.raw")
+    runs = sorted(folder().glob("swing_*.raw"))
+    if len(runs) != 8:
+        raise vco.MeasureError(f"{len(runs)} swing runs where 8 were expected")
+    for path in runs:
+        code, tune = path.stem.split("_")[1:]
+        vectors = spice.read_raw(path)
         time, (start, stop) = vectors["time"], SETTLED_WINDOW
         tank = {side: spice.node(vectors, f"xdut.{side}") for side in ("tp", "tn")}
         vco.frequency(time, tank["tp"] - tank["tn"], start, stop)
         for side, wave in tank.items():
             centred = wave - vco.average(time, wave, start, stop)
             _, peak = vco.worst(vco.cycle_peaks(time, centred, start, stop))
-            print(f"VT {tune} V: {side} peak {1e3 * peak:.1f} mV", file=sys.stderr)
+            print(f"code {code}, VT {tune} V: {side} peak {1e3 * peak:.1f} mV", file=sys.stderr)
             largest_swing = max(largest_swing, peak)
         value, where = spice.stress(vectors, instances, vco.window(time, start, stop))
-        print(f"VT {tune} V: largest device voltage {value:.3f} V at {where}", file=sys.stderr)
+        print(f"code {code}, VT {tune} V: largest device voltage {value:.3f} V at {where}", file=sys.stderr)
         largest_stress = max(largest_stress, value)
     print(f"tank_se_mv = {largest_swing * 1e3:.2f}")
     print(f"stress_v = {largest_stress:.4f}")
@@ -72,8 +83,11 @@ def tuning():
         code, tune = path.stem.split("_")[1:]
         wave = vco.load(path)
         time, (start, stop) = wave["time"], SETTLED_WINDOW
-        vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
-        points[int(code), float(tune)] = vco.frequency(time, wave["vtank"], start, stop)
+        try:
+            vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
+            points[int(code), float(tune)] = vco.frequency(time, wave["vtank"], start, stop)
+        except vco.MeasureError as error:
+            raise vco.MeasureError(f"code {code}, VT {tune} V: {error}") from error
     codes = sorted({code for code, _ in points})
     if codes != [0, 1, 2, 3] or len(points) != 4 * len(TUNING_POINTS):
         raise vco.MeasureError(f"tuning runs missing: found {sorted(points)}")

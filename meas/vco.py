@@ -78,6 +78,12 @@ def cycle_peaks(time, signal, start, stop):
     return peaks
 
 
+def flat(time, signal, start, stop):
+    """True when the signal never leaves a band of 2 mV in the window, as a dead oscillator's does."""
+    mask = window(time, start, stop)
+    return bool(np.ptp(signal[mask]) < 2 * MIN_PEAK_V)
+
+
 def worst(values):
     """Smallest and largest of a set of figures, whatever their order."""
     values = np.asarray(values, dtype=float)

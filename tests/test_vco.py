@@ -206,3 +206,10 @@ def test_vt_ripple_over_whole_cycles():
     drifting = ripple + 2e-3 * time / time[-1]
     with pytest.raises(vco.MeasureError):
         vco.steady(time, drifting, 2e-9, 19e-9, oscillation=tone)
+
+
+def test_flat_line_is_flat_and_sine_is_not():
+    flat = case("flat.dat")
+    sine = case("sine.dat")
+    assert vco.flat(flat["time"], flat["vdiff"], 2e-9, 19e-9)
+    assert not vco.flat(sine["time"], sine["vdiff"], 2e-9, 19e-9)

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Datasheet plots from a sign-off run"""
+# This script generates doc/plots/tuning.png and doc/plots/tc.png from the run folders that
+# `signoff run signoff/snavel.toml` leaves in build/signoff/snavel/spec. It needs numpy and matplotlib.
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from meas import vco  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "snavel" / "spec"
+PLOTS = ROOT / "doc" / "plots"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+STYLES = {"tt": "-", "ss_hot": "--", "ss_cold": "-.", "ff_cold": ":"}
+COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
+RUN_LINE = re.compile(r"run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: ([\d.]+) GHz")
+
+
+def tuning_curves(corner):
+    """{code: [(VT, GHz)]} from one corner's tuning run."""
+    curves = {}
+    for path in sorted((RUNS / "tuning" / corner).glob("tuning_*.dat")):
+        code, tune = path.stem.split("_")[1:]
+        wave = vco.load(path)
+        frequency = vco.frequency(wave["time"], wave["vtank"], 20e-9, 30e-9)
+        curves.setdefault(int(code), []).append((float(tune), frequency / 1e9))
+    return {code: sorted(points) for code, points in curves.items()}
+
+
+def plot_tuning():
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for corner in CORNERS:
+        for code, points in tuning_curves(corner).items():
+            tunes, frequencies = zip(*points)
+            axes.plot(tunes, frequencies, STYLES[corner], color=COLOURS[code], marker=".", lw=1,
+                      label=f"code {code}" if corner == "tt" else None)
+    for corner in CORNERS:
+        axes.plot([], [], STYLES[corner], color="k", lw=1, label=corner)
+    axes.axhspan(2.3, 2.7, color="grey", alpha=0.12)
+    axes.set_xlabel("VT (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Tuning, schematic, tuning bench", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning.png", dpi=64)
+    print(f"wrote {PLOTS / 'tuning.png'}")
+
+
+def plot_tc():
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    for bench, marker in (("tc", "o"), ("tc_single", "x")):
+        for folder in sorted((RUNS / bench).glob("*")):
+            text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
+            picked = re.search(r"code = (\d).*?vt_v = ([\d.]+)", text, re.S)
+            if not picked:
+                continue
+            points = sorted((float(temperature), float(frequency)) for code, tune, temperature, frequency in RUN_LINE.findall(text)
+                            if int(code) == int(picked[1]) and abs(float(tune) - float(picked[2])) < 1e-4)
+            points = list(dict(points).items())
+            temperatures, frequencies = zip(*points)
+            reference = dict(points)[27.0]
+            shift = [(frequency / reference - 1) * 1e6 for frequency in frequencies]
+            corner = folder.name.split("_vdd")[0]
+            axes.plot(temperatures, shift, STYLES.get(corner, "-"), marker=marker, lw=1, label=f"{bench} {corner}")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency shift from 27 C (ppm)")
+    axes.set_title("Frequency against temperature at 1.2 V, schematic, tc benches", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tc.png", dpi=64)
+    print(f"wrote {PLOTS / 'tc.png'}")
+
+
+if __name__ == "__main__":
+    plot_tuning()
+    plot_tc()

@@ -1,0 +1,76 @@
+# Snavel
+
+Snavel is a 2.5 GHz LC VCO for the core-clock PLL of an inference accelerator, in IHP SG13G2 with
+sg13_lv devices only. A cross-coupled NMOS pair at a 2.5 mA tail drives a tank whose capacitance is
+temperature compensated: head-to-tail PMOS varactors and a fixed PMOS held in strong inversion
+lose capacitance as the die heats, against a coil whose loss pulls the frequency down. Four
+overlapping sub-bands, selected by two bit pins, and a tuning voltage of 0.1 to 1.1 V cover
+2.3 to 2.7 GHz. A differential source follower drives the PLL's first divider.
+
+```
+             VDD
+              |
+        coil centre tap            lumped coil, 2 x 1 nH, Q 10 at 2.5 GHz (not drawn)
+        TP ---+--- TN              tank nodes, DC at VDD
+        |            |
+        +- varactor -+--- VT       head-to-tail PMOS pairs, common node biased from VT
+        +- bank -----+--- B0 B1    strong-inversion PMOS, cap_cmim, 2 switched bits
+        +- pair -----+             cross-coupled NMOS, gates wired across in vco
+        |     |      |
+        |     S (tail node)
+        |     |
+        |   tail <--- IREF         cascoded mirror, rppd/cap_cmim filter, 10:1
+        |     |  \--- VB --------> buffer current sinks (3:1 each)
+        +-- buffer --+--> OUTP OUTN --> divider input pair (testbench load)
+```
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| VT | input | tuning voltage, 0.1 to 1.1 V, draws no DC current |
+| B0, B1 | input | band bits, logic levels at VDD or VSS (code = 2 B1 + B0, code 3 is the lowest band) |
+| IREF | input | 250 uA reference current sunk into the IP |
+| OUTP, OUTN | output | buffered differential output, about 0.6 V DC, for a CML divider's clock pair |
+
+## Using it
+
+You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command: runs every bench at every corner and judges the rows |
+| ngspice 45 | every simulation, with the kit's OSDI models |
+| Python 3 with numpy | the measurement routine in `meas/` and the command benches |
+| pytest | the routine's tests |
+| matplotlib | only for `make cv` and `make plots` |
+
+`make sim` simulates the whole VCO at the typical corner and prints its frequency (`f_ghz`), the
+buffer's smallest differential peak (`vbuf_mv`) and the tank's (`vtank_mv`), the start-up time and
+the supply power. `make test` runs the routine's tests, prints the open items and then runs
+`signoff run signoff/snavel.toml`, which simulates every bench at every corner and judges each
+row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items in
+`signoff/pending`.
+
+Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
+samples of the start-up bench at ss_hot, `make crossings` runs the shortest benches at the
+crossings of the ranges (slow devices with the smallest cap_cmim, fast with the largest, fast and
+hot at 1.08 V, slow and cold at 1.32 V), `make cv` maps the PMOS capacitance and `make plots`
+draws the datasheet's curves from the last sign-off run.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, and `vco` (with `vco_core`) |
+| `benches/` | ngspice decks, the `tc` command bench, the divider load and the PMOS C-V map |
+| `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) |
+| `tests/` | the routine's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, and `pending` |
+| `doc/` | the datasheet, the design review, design notes and plots |
+
+The datasheet is `doc/datasheet.rst`, and the design review table is `doc/design_review.rst`.
