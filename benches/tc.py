@@ -36,7 +36,8 @@ wrdata {name}.dat vtank v(vt)
 .end
 """
 
-# The single-varactor tank takes the comparison varactor in place of the compensated one.
+# The single-varactor tank takes the comparison varactor in place of the compensated one,
+# whose definition in the netlist is renamed out of the way.
 SINGLE = """.include benches/varactor_single.sp
 .subckt varactor P N VT VSS
 XS P N VT VSS varactor_single
@@ -57,6 +58,12 @@ class Bench:
         # Drop the corner's own temperature, since every run sets its own.
         self.header = re.sub(r"(?im)^\.temp\b.*$", "", header.read_text())
         self.single = SINGLE if single else ""
+        if single:
+            text, count = re.subn(r"(?im)^(\.subckt|\.ends)\s+varactor\b", r"\1 varactor_compensated", self.netlist.read_text())
+            if count != 2:
+                raise SystemExit(f"tc: found {count} lines of the varactor's definition in {self.netlist}, not 2")
+            self.netlist = self.folder / "cells_single.spice"
+            self.netlist.write_text(text)
         self.runs = 0
         self.known = {}
 

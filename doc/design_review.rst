@@ -114,8 +114,10 @@ figure of merit).
      - At the passive crossings (ss with cap bcs, ff with cap wcs) the oxide and cap_cmim shifts
        add, and VT of the 2.5 GHz setting moves further than 0.1 V.
      - S
-     - Not yet run at the crossings.
-     - pending: ``crossings``
+     - Open. ``make crossings`` confirms it: at ss with bcs the 2.5 GHz setting moves from code 2
+       at VT 0.58 V to code 3 at VT 1.01 V and the TC is 49.1 ppm/C, and at ff with wcs code 2
+       reaches only 2.487 GHz at VT 1.1 V (22.6 ppm/C).
+     - ``make crossings`` (``doc/crossings.txt``), pending: ``crossing_tc``
    * - F1
      - gm of 25 mS at 1.25 mA (gm/ID of 20) is out of reach of a minimum-length device.
      - M

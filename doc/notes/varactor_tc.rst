@@ -98,48 +98,43 @@ it with a time constant near 5 ns.
 The divider ratio moves with the resistor corners (rhigh 25 %, rsil 14 %), so FG
 moves by about 25 mV at the res corners. The ``tc`` rows below include that move.
 
-Damping of the upper bands
---------------------------
+Damping
+-------
 
-The coil's parallel resistance grows as f^2, so with a 2.5 mA tail the top band
-swings past 300 mV at the cold corners. While bit 1 is off (codes 0 and 1) a PMOS
+The coil's parallel resistance grows as f^2, so with a 2.5 mA tail the upper bands
+swing past 300 mV at the cold corners. While bit 1 is off (codes 0 and 1) a PMOS
 switch joins two rppd resistors across the tank, about 0.7 kohm in all. The switch
-sits at the differential midpoint and sees only common mode. Codes 2 and 3,
-including the nominal setting, are not damped, so the phase noise there is
-unchanged. The damping costs start-up margin in codes 0 and 1 only, where the coil
-alone has the highest Q.
+sits at the differential midpoint and sees only common mode. A fixed rppd of about
+4 kohm across the tank damps every band by about 10 %, because the top of the
+nominal band (code 2 at VT 1.1 V) still reached 300.1 mV at ss, 1.08 V, 0 C without
+it (``swing`` bench, every code). It costs about 0.7 dB of phase noise at the
+nominal setting (-114.15 dBc/Hz at ss_hot, against -114.84 dBc/Hz without it).
 
 Results
 -------
 
-Whole VCO in transient with the project's benches. ``tc`` searches VT for 2.5 GHz in
-the code nearest 2.5 GHz at VT 0.6 V and sweeps 0, 27, 53, 79 and 105 C at 1.2 V.
+Whole VCO in transient, schematic, from ``signoff run signoff/snavel.toml``. ``tc``
+searches VT for 2.5 GHz in the code nearest 2.5 GHz at VT 0.6 V and sweeps 0, 27,
+53, 79 and 105 C at 1.2 V. ``tc_single`` does the same with one PMOS a side of the
+same span (0.61 pF at tt) in place of the head-to-tail pair.
 
 .. list-table:: Frequency TC at the 2.5 GHz setting, 1.2 V
    :header-rows: 1
 
    * - Corner
-     - Code
-     - VT
-     - Box TC
-     - Slope
+     - Head to tail
+     - Single PMOS
    * - tt
-     - 2
-     - 0.590 V
-     - 17.7 ppm/C
-     - -18.0 ppm/C
+     - 23.0 ppm/C
+     - 40.2 ppm/C
    * - ss, wcs
-     - 2
-     - 0.571 V
-     - 30.3 ppm/C
-     - -30.6 ppm/C
+     - 33.0 ppm/C
+     - not run
    * - ff, bcs
-     - 2
-     - 0.614 V
-     - 8.9 ppm/C
-     - +3.0 ppm/C
+     - 9.5 ppm/C
+     - not run
 
-.. list-table:: Tuning range at the corner supplies (codes 0 to 3, VT 0.1 to 1.1 V)
+.. list-table:: Tuning range at the corners (codes 0 to 3, VT 0.1 to 1.1 V)
    :header-rows: 1
 
    * - Corner
@@ -148,47 +143,29 @@ the code nearest 2.5 GHz at VT 0.6 V and sweeps 0, 27, 53, 79 and 105 C at 1.2 V
      - Smallest overlap
      - Smallest step
    * - tt, 1.2 V, 27 C
-     - 2.270 GHz
-     - 2.883 GHz
-     - 52.5 MHz
-     - 2.4 MHz
+     - 2.268 GHz
+     - 2.880 GHz
+     - 53.2 MHz
+     - 2.19 MHz
    * - ss, 1.08 V, 105 C, wcs
+     - 2.287 GHz
+     - 2.969 GHz
+     - 19.3 MHz
+     - 0.84 MHz
+   * - ss, 1.08 V, 0 C, wcs
      - 2.290 GHz
-     - 2.974 GHz
-     - 19.0 MHz
-     - 0.8 MHz
+     - 2.936 GHz
+     - 8.6 MHz
+     - 0.32 MHz
    * - ff, 1.32 V, 0 C, bcs
-     - 2.257 GHz
-     - 2.823 GHz
-     - 81.5 MHz
-     - 6.3 MHz
+     - 2.255 GHz
+     - 2.822 GHz
+     - 83.2 MHz
+     - 6.52 MHz
 
-.. list-table:: Largest single-ended swing (code 0) and device voltage
-   :header-rows: 1
-
-   * - Corner
-     - Swing
-     - Device voltage
-   * - tt
-     - 242 mV
-     - 1.44 V
-   * - ss, 1.08 V, 105 C
-     - 228 mV
-     - 1.31 V
-   * - ss, 1.08 V, 0 C
-     - 289 mV
-     - 1.36 V
-   * - ff, 1.32 V, 0 C
-     - 235 mV
-     - 1.55 V
-
-The specification's rows are 40 ppm/C, 300 mV and 1.65 V. The frequency still falls
-with heat at tt and ss, by the varactor's drift at their VT, and ss with wcs is the
-corner nearest its limit. The overlap at ss is just under the 20 MHz budget, and
-the low end at ss keeps 10 MHz of margin. The top of the range is set by the
-overlap at ss and by the 1.08 V supply, which lowers x at VT 1.1 V and lifts every
-band's upper end.
-
-Note that the swing row is taken in code 0. Code 2 is left undamped to keep its phase
-noise, and at VT 1.1 V it reaches 337 mV at ff, 1.32 V, 0 C and 316 mV at ss,
-1.08 V, 0 C in single runs of the whole VCO.
+The smallest step is the smallest rise between adjacent VT points (0.1, 0.35, 0.6,
+0.8, 0.9, 1.0 and 1.1 V) in any code. Every curve is monotonic, but the top of each
+band is nearly flat at the low supply (a few MHz/V above VT 0.9 V at 1.08 V). The specification's rows are 40 ppm/C for the TC and 1 MHz
+for the overlap. The frequency still falls with heat at tt and ss, by the
+varactor's drift at their VT, and ss with wcs is the corner nearest its limit. The
+overlap at ss, 0 C is under the 20 MHz budget of the plan.

@@ -24,7 +24,34 @@ overlapping sub-bands, selected by two bit pins, and a tuning voltage of 0.1 to 
         +-- buffer --+--> OUTP OUTN --> divider input pair (testbench load)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure is from `signoff run signoff/snavel.toml` on the schematic (kit transistors with
+junction areas and estimated wire loads, no extracted layout yet), at the corners tt (1.2 V,
+27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C). The worst figure
+over those corners is given with its corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.501 GHz at tt, 2.468 to 2.539 GHz over the corners | every corner |
+| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 317 mV | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 314 mV | ss_hot |
+| Tank swing, single-ended, any band | at most 300 mV | 275 mV | ss_cold |
+| Largest MOS gate or drain voltage | at most 1.65 V | 1.58 V | ff_cold |
+| Lowest frequency | at most 2.3 GHz | 2.290 GHz | ss_cold |
+| Highest frequency | at least 2.7 GHz | 2.822 GHz | ff_cold |
+| Sub-band overlap | at least 1 MHz | 8.6 MHz | ss_cold |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 33.0 ppm/C | ss_hot |
+| Phase noise at 1 MHz (Leeson estimate) | at most -110 dBc/Hz | -114.2 dBc/Hz | ss_hot |
+| Supply power, reference included | at most 9.6 mW | 5.61 mW | tt |
+| Tail filter time constant | at most 5 ns | 3.73 ns | ss_hot |
+| Tuning monotonic (project's own row) | every step rises | 0.32 MHz smallest step | ss_cold |
+| Model frequency against transistors | at most 0.5 % | not built yet | |
+
+The stretch rows are missed: the TC is 23.0 ppm/C at tt and 33.0 ppm/C at ss_hot against
+15 ppm/C, and the phase noise is -114.2 dBc/Hz at ss_hot against -118 dBc/Hz. The same tank with
+a single PMOS varactor of the same span gives 40.2 ppm/C at tt. Every open item, with its reason,
+is in `signoff/pending`, and `make test` prints it.
 
 ## Ports
 
