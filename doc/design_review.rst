@@ -9,7 +9,10 @@ and simulated. Each row names the bench, test or run that covers it. A row whose
 pending item in ``signoff/pending`` is still open.
 
 Severity is S (a row of the specification fails, or CI cannot judge it) or M (a margin or a
-figure of merit).
+figure of merit). Every figure here is from a schematic simulation at the named corner: those of
+the DR and R rows from the project's benches (``signoff run signoff/snavel.toml`` or
+``make crossings``), and those of the F rows from the design runs of the block concerned where
+no bench covers them.
 
 .. list-table::
    :header-rows: 1

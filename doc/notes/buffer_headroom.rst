@@ -1,6 +1,9 @@
 Buffer sink headroom
 ====================
 
+The figures below come from the design runs of the buffer (the buffer driven by two sine
+sources into the divider load, schematic, at the named corner).
+
 Failure
 -------
 

@@ -4,7 +4,7 @@ Varactor common node settling
 Failure
 -------
 
-The first powered tuning runs at tt failed the measurement's settling rules. The two halves of
+The first powered ``tuning`` runs at tt (schematic) failed the measurement's settling rules. The two halves of
 the 15 to 25 ns window differed by up to 91 ppm, and VT moved by up to 0.57 mV, worst where the
 tuning gain is highest (VT 0.5 to 0.7 V).
 

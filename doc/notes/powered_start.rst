@@ -1,6 +1,8 @@
 Powered start of the oscillator benches
 =======================================
 
+The figures below come from scratch copies of the powered deck, whole VCO, schematic, at tt.
+
 Every bench except ``startup`` starts the VCO powered, from an operating point in which the two
 tank nodes are held apart by ``.ic``. Two first attempts failed.
 

@@ -1,6 +1,9 @@
 Tail mirror
 ===========
 
+The figures below come from the design runs of the tail (the ``tailtau`` bench and scratch
+copies of the powered deck, schematic, at the named corner) and from the ``pn`` bench.
+
 Failure: filter time constant at ss_hot
 ---------------------------------------
 
