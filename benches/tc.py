@@ -9,12 +9,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import vco  # noqa: E402
+from meas.post import settled_frequency  # noqa: E402
 
 TARGET = 2.5e9
 REFERENCE = 27.0
 TEMPERATURES = [0.0, 53.0, 79.0, 105.0]
 TUNE_RANGE = (0.1, 1.1)
-WINDOW = (20e-9, 30e-9)
 SEARCH_STEPS = 4
 TOLERANCE = 0.5e6
 
@@ -85,10 +85,7 @@ class Bench:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", result.stdout + result.stderr):
             raise vco.MeasureError(f"ngspice failed on {name} (code {code}, VT {tune:.4f} V, {temperature} C); see {name}.log")
-        wave = vco.load(self.folder / f"{name}.dat")
-        time, (start, stop) = wave["time"], WINDOW
-        vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
-        value = vco.frequency(time, wave["vtank"], start, stop)
+        value = settled_frequency(vco.load(self.folder / f"{name}.dat"))
         print(f"{name}: code {code}, VT {tune:.4f} V, {temperature:g} C: {value / 1e9:.6f} GHz", file=sys.stderr)
         return value
 

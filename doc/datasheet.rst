@@ -138,8 +138,8 @@ the compensated tank.
 The phase noise is an estimate, because ngspice has no periodic noise analysis and its devices
 are silent in transient. The ``pn`` bench takes the loaded Q and the tank's parallel resistance
 from an .ac run of the tank with the pair's gates held at their bias, the noise factor from a
-.noise run of the same open-loop core, the tail's flicker corner (about 233 kHz) from a .noise run
-of the tail's drain current, and the signal power from the settled amplitude of a transient, and
+.noise run of the same open-loop core, the tail's flicker corner (227 to 247 kHz over the corners) from a
+.noise run of the tail's drain current, and the signal power from the settled amplitude of a transient, and
 puts them into Leeson's expression. The open-loop tank resonates higher than the oscillator,
 because the held gates no longer load it, so the carrier frequency is taken from the transient.
 The estimate leaves out the FM noise of the 1 kohm VT source and the varactor's 400 ohm bias
@@ -153,8 +153,9 @@ Tuning
 
 The nominal code is code 2, whose frequency at VT 0.6 V lies nearest 2.5 GHz at tt. Each band
 rises steeply up to VT 0.6 V, where the varactor's A devices leave accumulation, and flattens
-above it. The tuning gain at the nominal setting is about 210 MHz/V at tt and falls to a few
-MHz/V above VT 0.9 V at 1.08 V. Every curve rises at every step of the ``tuning`` bench (0.1,
+above it. Between the ``tuning`` bench's points either side of the nominal setting (VT 0.35,
+0.6 and 0.8 V, code 2, tt) the tuning gain is 260 and 165 MHz/V, about 210 MHz/V at 0.6 V, and
+it falls to a few MHz/V above VT 0.9 V at 1.08 V. Every curve rises at every step of the ``tuning`` bench (0.1,
 0.35, 0.6, 0.8, 0.9, 1.0 and 1.1 V), by at least 0.32 MHz.
 
 The varactor's well side sits at VT and its gate side at the tank, which is at VDD, so the

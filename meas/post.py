@@ -27,6 +27,13 @@ def supply():
         raise vco.MeasureError("SIGNOFF_VDD is not set to a number") from error
 
 
+def settled_frequency(wave):
+    """Frequency of a powered run's tank over the settled window, with VT checked for drift."""
+    time, (start, stop) = wave["time"], SETTLED_WINDOW
+    vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
+    return vco.frequency(time, wave["vtank"], start, stop)
+
+
 def startup():
     wave = vco.load(folder() / "startup.dat")
     time, start, stop = wave["time"], *STARTUP_WINDOW
@@ -57,8 +64,10 @@ def swing():
     instances = spice.devices(folder() / "flat.lst")
     largest_swing, largest_stress = 0.0, 0.0
     runs = sorted(folder().glob("swing_*.raw"))
-    if len(runs) != 8:
-        raise vco.MeasureError(f"{len(runs)} swing runs where 8 were expected")
+    found = {tuple(path.stem.split("_")[1:]) for path in runs}
+    expected = {(str(code), tune) for code in range(4) for tune in ("1.1", "0.1")}
+    if found != expected:
+        raise vco.MeasureError(f"swing runs do not match the bench's: found {sorted(found)}")
     for path in runs:
         code, tune = path.stem.split("_")[1:]
         vectors = spice.read_raw(path)
@@ -81,16 +90,15 @@ def tuning():
     points = {}
     for path in sorted(folder().glob("tuning_*.dat")):
         code, tune = path.stem.split("_")[1:]
-        wave = vco.load(path)
-        time, (start, stop) = wave["time"], SETTLED_WINDOW
         try:
-            vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
-            points[int(code), float(tune)] = vco.frequency(time, wave["vtank"], start, stop)
+            points[int(code), float(tune)] = settled_frequency(vco.load(path))
         except vco.MeasureError as error:
             raise vco.MeasureError(f"code {code}, VT {tune} V: {error}") from error
+    expected = {(code, tune) for code in range(4) for tune in TUNING_POINTS}
+    if set(points) != expected:
+        raise vco.MeasureError(f"tuning runs do not match the bench's points: missing {sorted(expected - set(points))}, "
+                               f"unexpected {sorted(set(points) - expected)}")
     codes = sorted({code for code, _ in points})
-    if codes != [0, 1, 2, 3] or len(points) != 4 * len(TUNING_POINTS):
-        raise vco.MeasureError(f"tuning runs missing: found {sorted(points)}")
     bands, rises = [], []
     for code in codes:
         curve = [points[code, tune] for tune in TUNING_POINTS]
@@ -126,8 +134,7 @@ def pn():
     corner = flicker_corner(tail["frequency"], tail["onoise_spectrum"] ** 2)
     wave = vco.load(folder() / "pn_tran.dat")
     time, (start, stop) = wave["time"], SETTLED_WINDOW
-    vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
-    carrier = vco.frequency(time, wave["vtank"], start, stop)
+    carrier = settled_frequency(wave)
     amplitude = float(np.mean(vco.cycle_peaks(time, wave["vtank"], start, stop)))
     power = amplitude ** 2 / (2 * rp)
     value = vco.leeson(factor, power, loaded_q, carrier, 1e6, corner, float(os.environ.get("SIGNOFF_TEMP", "27")))

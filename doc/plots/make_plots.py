@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from meas import vco  # noqa: E402
+from meas.post import settled_frequency  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "snavel" / "spec"
 PLOTS = ROOT / "doc" / "plots"
@@ -29,8 +30,7 @@ def tuning_curves(corner):
     curves = {}
     for path in sorted((RUNS / "tuning" / corner).glob("tuning_*.dat")):
         code, tune = path.stem.split("_")[1:]
-        wave = vco.load(path)
-        frequency = vco.frequency(wave["time"], wave["vtank"], 20e-9, 30e-9)
+        frequency = settled_frequency(vco.load(path))
         curves.setdefault(int(code), []).append((float(tune), frequency / 1e9))
     return {code: sorted(points) for code, points in curves.items()}
 
@@ -59,10 +59,10 @@ def plot_tc():
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     for bench, marker in (("tc", "o"), ("tc_single", "x")):
         for folder in sorted((RUNS / bench).glob("*")):
-            text = (folder / "command.log").read_text() if (folder / "command.log").is_file() else ""
+            text = (folder / "command.log").read_text()
             picked = re.search(r"code = (\d).*?vt_v = ([\d.]+)", text, re.S)
             if not picked:
-                continue
+                raise SystemExit(f"make_plots: {folder / 'command.log'} names no chosen setting")
             points = sorted((float(temperature), float(frequency)) for code, tune, temperature, frequency in RUN_LINE.findall(text)
                             if int(code) == int(picked[1]) and abs(float(tune) - float(picked[2])) < 1e-4)
             points = list(dict(points).items())
