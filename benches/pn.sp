@@ -15,6 +15,9 @@ Xopen vddo 0 vto b0o b1o irefo outpo outno tpo tno gate gate vco_core
 Xloado outpo outno vddlo 0 divload
 Iinject tno tpo dc 0 ac 1
 
+* tuning variable of the open-loop varactor, read only
+Bxcm xcm 0 v=0.5*(v(xopen.xv.qp)+v(xopen.xv.qn))-v(xopen.xv.com)
+
 * tail alone, drain held at the core's source voltage through a current sense
 Ireft 0 ireft dc 250u ac 1
 Rreft ireft 0 1meg
@@ -50,10 +53,40 @@ noise v(tailnoise) ireft dec 20 1k 1g
 setplot noise3
 wrdata tail_noise.dat onoise_spectrum
 
+* tuning variable noise with each bias resistor's share
+* Vtune is the run's input, so the ratio of the two spectra is the gain from VT to x. The summary
+* at every point keeps each generator's own spectrum, which the measurement checks against 4kTR.
+alter vtune acmag = 1
+noise v(xcm) vtune dec 10 100k 10meg 1
+setplot noise5
+let rtune_ohm = 0 * frequency + @rtuneo[resistance]
+let rc_ohm = 0 * frequency + @n.xopen.xv.xrc.nr1[r_dc]
+wrdata tuning_noise.dat onoise_spectrum inoise_spectrum onoise_rtuneo onoise_n.xopen.xv.xrc.nr1 onoise_n.xopen.xv.xrqp.nr1 onoise_n.xopen.xv.xrqn.nr1 onoise_n.xopen.xv.xrt.nr1 onoise_n.xopen.xv.xrb.nr1 rtune_ohm rc_ohm
+
 * closed-loop amplitude
 setplot const
+save v(xdut.tp) v(xdut.tn) v(vt) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
 tran 1p 30n 0 2p
 let vtank = v(xdut.tp) - v(xdut.tn)
-wrdata pn_tran.dat vtank v(vt)
+let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
+wrdata pn_tran.dat vtank v(vt) qcm
+destroy
+
+* tuning gain, 25 mV either side
+setplot const
+let nominal = @vtune[dc]
+alter vtune dc = nominal - 25m
+tran 1p 30n 0 2p
+let vtank = v(xdut.tp) - v(xdut.tn)
+let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
+wrdata pn_tran_low.dat vtank v(vt) qcm
+destroy
+setplot const
+alter vtune dc = nominal + 25m
+tran 1p 30n 0 2p
+let vtank = v(xdut.tp) - v(xdut.tn)
+let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
+wrdata pn_tran_high.dat vtank v(vt) qcm
+destroy
 .endc
 .end

@@ -28,11 +28,12 @@ Xload outp outn vddl 0 divload
 .control
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(vt) v(xdut.tp) v(xdut.tn) i(vsup)
+save v(outp) v(outn) v(vt) v(xdut.tp) v(xdut.tn) i(vsup) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
 tran 1p 70n 0 2p uic
 let vbuf = v(outp) - v(outn)
 let vtank = v(xdut.tp) - v(xdut.tn)
 let isup = -i(vsup)
-wrdata startup.dat vbuf vtank v(vt) isup
+let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
+wrdata startup.dat vbuf vtank v(vt) isup qcm
 .endc
 .end

@@ -5,7 +5,7 @@
 .control
 set wr_vecnames
 set wr_singlescale
-save v(xdut.tp) v(xdut.tn) v(vt)
+save v(xdut.tp) v(xdut.tn) v(vt) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
 let supply = @vsup[dc]
 foreach code 0 1 2 3
   let bit0 = $code % 2
@@ -16,7 +16,8 @@ foreach code 0 1 2 3
     alter vtune dc = $tune
     tran 1p 30n 0 2p
     let vtank = v(xdut.tp) - v(xdut.tn)
-    wrdata tuning_{$code}_{$tune}.dat vtank v(vt)
+    let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
+    wrdata tuning_{$code}_{$tune}.dat vtank v(vt) qcm
     destroy
   end
 end

@@ -4,15 +4,17 @@
 * fixed oxide part, PMOS in strong inversion
 * Well on the tank and gate about 0.8 V below it, so the channel stays inverted over the whole
 * swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing.
-XFP P FG P P sg13_lv_pmos w=730u l=0.2u ng=292
-XFN N FG N N sg13_lv_pmos w=730u l=0.2u ng=292
+XFP P FG P P sg13_lv_pmos w=560u l=0.2u ng=224
+XFN N FG N N sg13_lv_pmos w=560u l=0.2u ng=224
 
-* fixed part gate bias, 0.4 V at 1.2 V
-* rhigh above rsil makes the gate rise about 1.4 mV/K, which moves the oxide toward its
-* inversion shoulder as the die heats. From the C-V map the capacitance then falls about
-* 450 ppm/K and carries the coil's share of the compensation. 200 uA keeps the gate node's
-* time constant near 5 ns.
-XRT VDD FG VSS rhigh w=1u l=2.5u b=0
+* fixed part gate bias, 0.38 V at 1.2 V, rising about 0.9 mV/K
+* The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls about
+* 310 ppm/K and carries the coil's share of the compensation. The top leg mixes rhigh and rppd
+* so it moves by 14 % at the resistor corners, as the rsil leg does, and the gate's level and
+* slope hold there (0.382 V and 0.90 to 0.93 mV/K at typ, bcs and wcs). 200 uA keeps the gate
+* node's time constant near 5 ns.
+XRT VDD FT VSS rhigh w=2u l=1.6u b=0
+XRU FT FG VSS rppd w=1u l=11.2u b=0
 XRB FG VSS VSS rsil w=0.5u l=143u b=0
 
 * bit 0, one unit of 0.45 pF a side

@@ -1,24 +1,76 @@
-* Head-to-tail PMOS varactor
-.subckt varactor P N VT VSS
+* Head-to-tail PMOS varactor with a tracking bias
+.subckt varactor P N VT VDD VSS
 
-* A devices, gate on the tank and well on the common node
-* They carry most of the tuning, from VT 0.1 to 0.6 V, so 2.5 GHz sits near the top of the
-* nominal band and the bands above it stay narrow. l=0.2u keeps the 2:1 accumulation swing.
-XAP COM P COM COM sg13_lv_pmos w=540u l=0.2u ng=216
-XAN COM N COM COM sg13_lv_pmos w=540u l=0.2u ng=216
+* coupling to the tank
+* About 11 pF a side, six times the varactor's largest capacitance, so the coupled node keeps
+* 0.83 of the tank's swing. The bottom plate goes on the tank, where its parasitic counts as
+* fixed capacitance.
+XCCP QP P cap_cmim w=85u l=85u
+XCCN QN N cap_cmim w=85u l=85u
 
-* B devices, gate on the common node and well on the tank
-* Small on purpose, since their inversion edge drifts fastest with heat. Their slope near
-* zero bias still keeps the tuning monotonic at VT 1.1 V and 1.08 V.
-XBP P COM P P sg13_lv_pmos w=100u l=0.16u ng=40
-XBN N COM N N sg13_lv_pmos w=100u l=0.16u ng=40
+* B devices, gate on the common node and well on the coupled node
+* Their accumulation edge tunes most of each band, from VT 0.5 to 1.1 V.
+XBP QP COM QP QP sg13_lv_pmos w=1000u l=0.2u ng=400
+XBN QN COM QN QN sg13_lv_pmos w=1000u l=0.2u ng=400
 
-* common node bias from VT
+* A devices, gate on the coupled node and well on the common node
+* Their inversion edge adds the steep middle of each band, near VT 0.5 V.
+XAP COM QP COM COM sg13_lv_pmos w=200u l=0.16u ng=80
+XAN COM QN COM COM sg13_lv_pmos w=200u l=0.16u ng=80
+
+* common node from VT
 * About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
 XRC VT COM VSS rppd w=2u l=3u b=0
+
+* tracking bias, about 0.15 V rising 0.75 mV/K
+* Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so
+* the coupled node rises against the common node by as much. rhigh (-2300 ppm/K) over rsil
+* (+3100 ppm/K) gives that slope at 12 % of VDD, 100 uA.
+XRT VDD VQ VSS rhigh w=1u l=7.6u b=0
+XRB VQ VSS VSS rsil w=1u l=230u b=0
+XCQ VQ VSS cap_cmim w=20u l=20u
+
+* coupled node bias
+* About 220 kohm each. With the coupling and varactor capacitance the corner is near 55 kHz,
+* so their noise reaches the varactor far below the 1 MHz offset.
+XRQP VQ QP VSS rhigh w=0.5u l=70u b=0
+XRQN VQ QN VSS rhigh w=0.5u l=70u b=0
+
+* power-up pulses
+* Each RC node starts at VSS after the supply step and rises through its rppd, which spreads
+* less over the resistor corners than rhigh. Its inverter, skewed to switch near 60 % of VDD,
+* holds the pulse at VDD until then: about 4 ns for DUMP and 12 ns for PC at tt. The PMOS is wide
+* because PC drives about 0.6 pF of switch and footer gates.
+XRDS VDD DS VSS rppd w=0.5u l=15u b=0
+XCDS DS VSS cap_cmim w=17u l=17u
+XIDP DUMP DS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XIDN DUMP DS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XRCS VDD CS VSS rppd w=0.5u l=55u b=0
+XCCS CS VSS cap_cmim w=17u l=17u
+XICP PC CS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XICN PC CS VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* precharge of the coupled nodes
+* The supply step lifts each coupled node to about 1 V through its coupling capacitor, and
+* the bias resistors alone would take microseconds to bring it back. DUMP first empties both
+* nodes to VSS while the tank rises. PC then connects them to a 40x replica of the bias
+* divider, which lifts them to the bias level in a few ns. The replica's footer stays on after
+* the switches open, because its source sits at VSS and theirs at the bias level. The switches
+* damp the tank while they are on, so the 22 fF from PC to QP kicks it by about 1 mV as PC
+* falls, and the oscillation restarts from a known seed.
+XDP QP DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XDN QN DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XRRT VDD VR VSS rhigh w=20u l=3.9u b=0
+XRRB VR VF VSS rsil w=4u l=20u b=0
+XMRF VF PC VSS VSS sg13_lv_nmos w=400u l=0.13u ng=80
+XSP QP PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XSN QN PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XKP QP PC cap_cmim w=3.8u l=3.8u
 
 * estimated wire loads
 XCWP P VSS cparasitic c=15f
 XCWN N VSS cparasitic c=15f
 XCWC COM VSS cparasitic c=10f
+XCWQP QP VSS cparasitic c=10f
+XCWQN QN VSS cparasitic c=10f
 .ends varactor

@@ -5,7 +5,7 @@
 
 * tank
 XL TP TN VDD coil
-XV TP TN VT VSS varactor
+XV TP TN VT VDD VSS varactor
 XK TP TN B0 B1 VDD VSS bank
 
 * negative resistance

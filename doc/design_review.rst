@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it by reading and arithmetic, and each finding below was then fixed in the plan or
 left open with its reason. Findings DR1 to DR16 come from that review. Findings R1 and R2 come from
-a second reading of the plan. Findings F1 onwards were found while the first circuits were designed
-and simulated. Each row names the bench, test or run that covers it. A row whose cover is a
+a second reading of the plan. Findings DR17 to DR24 come from a review of the first cut, run at
+conditions that its own configuration did not cover, and of the revised plan's tracking bias.
+Findings F1 onwards were found while the circuits were designed and simulated. Each row names the bench, test or run that covers it. A row whose cover is a
 pending item in ``signoff/pending`` is still open.
 
 Severity is S (a row of the specification fails, or CI cannot judge it) or M (a margin or a
@@ -28,7 +29,9 @@ no bench covers them.
        published head-to-tail pair cannot compensate the coil on its own.
      - S
      - The C-V map was run first. Strong inversion loses about 180 ppm/K, so the bank's fixed
-       part is a PMOS held in strong inversion, and the varactor ratio A:B is 1:3.
+       part is a PMOS held in strong inversion. The varactor's drift is cancelled by its own
+       tracking bias (DR17), and its B devices (1000 um) are five times as wide as its A devices
+       (200 um).
      - ``make cv`` and its plot, the ``tc`` and ``tc_single`` benches
    * - DR2
      - VT relaxes through its source for tens of ns after a step, so frequencies read high.
@@ -39,7 +42,7 @@ no bench covers them.
    * - DR3
      - About 1.7 pF a side of fixed capacitance belonged to no block.
      - S
-     - The bank holds the fixed part, split between a strong-inversion PMOS and cap_cmim.
+     - The bank holds the fixed part, a strong-inversion PMOS of 560 um a side (about 1.3 pF).
      - ``startup`` and ``tuning`` at tt
    * - DR4
      - Sub-band overlap closes at ss, 1.08 V and cap wcs.
@@ -49,9 +52,9 @@ no bench covers them.
    * - DR5
      - The 2.5 GHz setting moves in VT across corners, into a region of steeper TC.
      - S
-     - The cap_cmim share of the fixed part balances the oxide's process shift, and ``tc`` prints
-       the code and VT it chose.
-     - ``tc`` at tt, ss_hot and ff_cold
+     - The fixed part is all oxide, so no split balances the shift. The tracking bias makes the
+       TC independent of VT (DR17), and ``tc`` prints the code and VT it chose.
+     - ``tc`` at tt, ss_hot and ff_cold, ``tc_window``
    * - DR6
      - Start-up was not measured under the supply step, so bias charging was never seen.
      - S
@@ -101,8 +104,9 @@ no bench covers them.
    * - DR15
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
-     - The datasheet states the pushing and claims supply rejection for the amplitude only.
-     - the datasheet
+     - The varactor now sits at 12 % of VDD less VT, and the datasheet states the pushing
+       (-12.5 MHz/V at tt) and claims supply rejection for the amplitude only.
+     - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
      - The filter tau must count 1/gm of the diode and the mirror gates.
      - S
@@ -117,10 +121,10 @@ no bench covers them.
      - At the passive crossings (ss with cap bcs, ff with cap wcs) the oxide and cap_cmim shifts
        add, and VT of the 2.5 GHz setting moves further than 0.1 V.
      - S
-     - Open. ``make crossings`` confirms it: at ss with bcs the 2.5 GHz setting moves from code 2
-       at VT 0.58 V to code 3 at VT 1.01 V and the TC is 49.1 ppm/C, and at ff with wcs code 2
-       reaches only 2.487 GHz at VT 1.1 V (22.6 ppm/C).
-     - ``make crossings`` (``doc/crossings.txt``), pending: ``crossing_tc``
+     - Fixed by DR17 and DR18. The setting still moves between codes, but the TC no longer
+       depends on where it lands: 3.1 ppm/C at ss with bcs (code 2, VT 0.774 V) and
+       28.2 ppm/C at ff with wcs (code 1, VT 0.754 V).
+     - ``signoff/crossings.toml`` (rows ``crossing_tc`` and the three cover rows)
    * - F1
      - gm of 25 mS at 1.25 mA (gm/ID of 20) is out of reach of a minimum-length device.
      - M
@@ -169,7 +173,8 @@ no bench covers them.
      - With lossless kit MOS models the tank Q is set by the coil alone, so the swing at the top
        of the band exceeds 300 mV single-ended.
      - S
-     - Open.
+     - Fixed by the damping resistors in the bank (``doc/notes/tank_swing.rst``). The largest
+       swing is now under 300 mV at every corner.
      - ``swing``
    * - F9
      - The bank switch cannot meet on-Q of 40 and an off residue of 10 % at once at ss_hot.
@@ -186,12 +191,14 @@ no bench covers them.
      - A re-bias of VT plus an offset needs a rail-to-rail buffer, a feedback amplifier that
        the architecture excludes.
      - M
-     - Not built. The strong-inversion fixed part supplies the negative TC instead.
+     - Not built. The tracking bias is taken from a resistor divider on the varactor's coupled
+       nodes instead, which needs no amplifier (DR17).
      - ``tc``
    * - F12
      - The strong-inversion fixed PMOS sees VDD plus the swing from gate to channel.
      - S
-     - Open while the swing exceeds its budget (see F8).
+     - Fixed by the fixed part's gate bias of 0.38 V. The largest device voltage is under
+       1.65 V at every corner.
      - ``swing``
    * - F13
      - At ss the buffer's sinks have under 0.1 V of margin at the bottom of the output swing.
@@ -217,3 +224,93 @@ no bench covers them.
      - Open. A mirror unit of twice the W/L gains nothing there and doubles the flicker corner.
        The buffer's output level must rise, which is a buffer change.
      - buffer runs at ss_cold
+   * - DR17
+     - The first cut's TC held only where its fixed part was tuned, because the varactor drifts
+       by about 0.75 mV/K times the local tuning gain (15.5 to 39.7 ppm/C across VT in code 2 at
+       tt, 49.1 ppm/C at ss with bcs).
+     - S
+     - The varactor's tank-side terminals are coupled through cap_cmim and biased at 12 % of VDD,
+       rising 0.74 mV/K from an rhigh over rsil divider. The common node still follows VT. The
+       tuning gain is therefore negative (``doc/notes/tracking_bias.rst``).
+     - ``tc`` at every corner and both passive crossings, ``tc_window`` at tt
+   * - DR18
+     - ``tc`` could choose a code that never reaches 2.5 GHz.
+     - S
+     - ``tc`` surveys every code at five VT points and chooses, among the codes that reach
+       2.5 GHz, the one whose setting lies nearest VT 0.6 V.
+     - ``tests/test_vco.py`` (a code nearest at 0.6 V that cannot reach 2.5 GHz), ``tc``
+   * - DR19
+     - The lowest frequency missed 2.3 GHz at ss with cap bcs (2.334 GHz).
+     - S
+     - The band was replanned at 2.219 to 2.815 GHz at tt. The lowest frequency at ss with bcs is
+       2.289 GHz.
+     - ``crossing_cover_low`` in ``signoff/crossings.toml``
+   * - DR20
+     - A tracking bias from a divider at VDD moves the varactor's window, so each band loses its
+       steep bottom and the curve folds over at 1.08 V.
+     - S
+     - The bias sits near VSS, where the window no longer moves with the supply (see F17). The
+       varactor was re-sized (B 1000 um, A 200 um) behind 11 pF of coupling a side, and the fixed
+       part cut from 730 to 560 um.
+     - ``tuning`` at every corner and crossing, ``tuning_monotonic``
+   * - DR21
+     - The tracking bias cannot settle through its resistors within the start-up window.
+     - S
+     - A precharge from two power-up pulses: the coupled nodes are emptied to VSS and then pulled
+       to a 40x replica of the bias divider (``doc/notes/bias_precharge.rst``).
+     - ``startup`` at every corner and its 30 seeds, ``make mc``, the coupled nodes' drift check
+       in every powered bench
+   * - DR22
+     - The tracking slope spreads with the resistor corners.
+     - M
+     - Kept at rhigh over rsil, which gives 0.694, 0.742 and 0.815 mV/K at wcs, typ and bcs.
+       Mixing rppd into the top leg would hold the slope but raise the bias toward the level at
+       which the low end of each band folds over. By arithmetic the spread costs up to
+       about 7 ppm/C at 250 MHz/V, and the TC at ff with res wcs is 28.2 ppm/C.
+     - ``tc`` at ss_hot, ff_cold and both passive crossings
+   * - DR23
+     - The review table no longer matched the circuit.
+     - M
+     - DR1, DR3, DR5, F8, F11 and F12 were brought to the circuit as it stands.
+     - reading
+   * - DR24
+     - Once the varactor tracks, the first cut's fixed part over-compensates, and its gate
+       divider's level moves with the resistor corners.
+     - S
+     - The fixed part's gate divider has a top leg of rhigh and rppd that moves with the corners
+       as its rsil bottom leg does: 0.382 V and 0.90 to 0.93 mV/K at typ, bcs and wcs. It covers
+       the coil's share alone (see F18).
+     - ``tc`` at every corner and both passive crossings
+   * - F17
+     - With the tracking bias near VDD the tuning curve folds over between VT 1.0 and 1.1 V at
+       1.08 V, by up to 19.8 MHz at ss_hot.
+     - S
+     - The bias was mirrored to near VSS (``doc/notes/tracking_bias.rst``).
+     - ``tuning_monotonic``
+   * - F18
+     - The coil pulls the oscillator down by 57 ppm/C, not the 33 ppm/C of its Q alone, so a fixed
+       part with a temperature-free bias leaves about -19 ppm/C.
+     - S
+     - The fixed part's gate rises about 0.9 mV/K (DR24).
+     - ``tc``, ``tc_window``
+   * - F19
+     - The precharge switches damp the tank, so the supply step's 1 mV seed is gone when they
+       open and the start-up time grows (38.8 ns at tt with a 25 ns pulse).
+     - S
+     - Shorter pulses and a 22 fF kick from the precharge pulse onto one coupled node
+       (``doc/notes/bias_precharge.rst``).
+     - ``startup`` at every corner and its 30 seeds, ``make mc``
+   * - F20
+     - At ss with res and cap bcs the precharge pulses were short and weak (rhigh RC nodes,
+       minimum inverters), so the coupled nodes stopped 63 mV from their bias and drifted
+       0.653 mV in the start-up window against 0.5 mV.
+     - S
+     - rppd RC nodes and skewed inverters with a 16 um PMOS (``doc/notes/bias_precharge.rst``).
+     - ``crossing_startup`` in ``signoff/crossings.toml``, ``make crossings``
+   * - F21
+     - At ff, 1.08 V, 105 C with res and cap bcs every band rises by 5.1 to 7.8 MHz from VT 0.1
+       to 0.35 V before it falls.
+     - M
+     - Open. The B devices' inversion foot reaches the bottom of VT there, and a lower bias
+       cannot track 0.75 mV/K (``doc/notes/tracking_bias.rst``).
+     - ``make crossings`` (``doc/crossings.txt``), pending: ``crossing_fold``

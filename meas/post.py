@@ -13,7 +13,18 @@ START_LEVEL = 0.2
 STARTUP_WINDOW = (50e-9, 70e-9)
 SETTLED_WINDOW = (20e-9, 30e-9)
 TUNING_POINTS = [0.1, 0.35, 0.6, 0.8, 0.9, 1.0, 1.1]
+TUNING_SENSE = -1
 IREF = 250e-6
+OFFSET = 1e6
+
+# Varactor bias resistors of the open-loop copy, by group
+BIAS_GROUPS = {
+    "VT source (Rtuneo)": ["onoise_rtuneo"],
+    "common node feed (XRC)": ["onoise_n.xopen.xv.xrc.nr1"],
+    "coupled node feeds (XRQP, XRQN)": ["onoise_n.xopen.xv.xrqp.nr1", "onoise_n.xopen.xv.xrqn.nr1"],
+    "coupled node divider (XRT, XRB)": ["onoise_n.xopen.xv.xrt.nr1", "onoise_n.xopen.xv.xrb.nr1"],
+}
+THERMAL_MATCH = 0.05
 
 
 def folder():
@@ -28,10 +39,18 @@ def supply():
 
 
 def settled_frequency(wave):
-    """Frequency of a powered run's tank over the settled window, with VT checked for drift."""
+    """Frequency of a powered run's tank over the settled window, with the varactor's bias checked for drift."""
     time, (start, stop) = wave["time"], SETTLED_WINDOW
-    vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vtank"])
+    settled_bias(wave, start, stop, wave["vtank"])
     return vco.frequency(time, wave["vtank"], start, stop)
+
+
+def settled_bias(wave, start, stop, oscillation):
+    """Fail when VT or the varactor's coupled nodes drift in the window."""
+    for name, label in (("v(vt)", "VT"), ("qcm", "the coupled nodes")):
+        if name not in wave:
+            raise vco.MeasureError(f"the run did not save {name}")
+        vco.steady(wave["time"], wave[name], start, stop, name=label, oscillation=oscillation)
 
 
 def startup():
@@ -45,7 +64,7 @@ def startup():
         print(f"vbuf_mv = {np.ptp(wave['vbuf'][vco.window(time, start, stop)]) / 2 * 1e3:.3f}")
         print(f"p_mw = {power * 1e3:.4f}")
         return
-    vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vbuf"])
+    settled_bias(wave, start, stop, wave["vbuf"])
     frequency = vco.frequency(time, wave["vbuf"], start, stop)
     smallest, _ = vco.worst(vco.cycle_peaks(time, wave["vbuf"], start, stop))
     tank, _ = vco.worst(vco.cycle_peaks(time, wave["vtank"], start, stop))
@@ -99,22 +118,23 @@ def tuning():
         raise vco.MeasureError(f"tuning runs do not match the bench's points: missing {sorted(expected - set(points))}, "
                                f"unexpected {sorted(set(points) - expected)}")
     codes = sorted({code for code, _ in points})
-    bands, rises = [], []
+    bands, steps = [], []
     for code in codes:
         curve = [points[code, tune] for tune in TUNING_POINTS]
         print(f"code {code}: " + " ".join(f"{value / 1e9:.4f}" for value in curve) + " GHz", file=sys.stderr)
         bands.append(vco.worst(curve))
-        rises += [later - earlier for earlier, later in zip(curve[:-1], curve[1:])]
+        steps += [TUNING_SENSE * (later - earlier) for earlier, later in zip(curve[:-1], curve[1:])]
     bands.sort()
     overlaps = [lower[1] - upper[0] for lower, upper in zip(bands[:-1], bands[1:])]
     print(f"f_low_ghz = {bands[0][0] / 1e9:.6f}")
     print(f"f_high_ghz = {bands[-1][1] / 1e9:.6f}")
     print(f"overlap_mhz = {vco.worst(overlaps)[0] / 1e6:.3f}")
-    print(f"rise_min_mhz = {vco.worst(rises)[0] / 1e6:.3f}")
+    print(f"fall_min_mhz = {vco.worst(steps)[0] / 1e6:.3f}")
 
 
 def pn():
-    kt = 1.380649e-23 * (float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15)
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    kt = 1.380649e-23 * (temperature + 273.15)
     tank = vco.load(folder() / "tank_ac.dat")
     frequency, real, imaginary = tank["frequency"], tank["zr"], tank["zi"]
     crossing = [index for index in range(len(frequency) - 1) if imaginary[index] > 0 >= imaginary[index + 1]]
@@ -137,14 +157,87 @@ def pn():
     carrier = settled_frequency(wave)
     amplitude = float(np.mean(vco.cycle_peaks(time, wave["vtank"], start, stop)))
     power = amplitude ** 2 / (2 * rp)
-    value = vco.leeson(factor, power, loaded_q, carrier, 1e6, corner, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    leeson = vco.leeson(factor, power, loaded_q, carrier, OFFSET, corner, temperature)
+
+    # add the FM by the varactor's bias noise
+    tuning_density = tuning_noise(kt)
+    gain = tuning_gain()
+    fm = vco.fm_noise(abs(gain), tuning_density, OFFSET)
+    total = 10 * np.log10(10 ** (leeson / 10) + 10 ** (fm / 10))
+
     print(f"f0_ghz = {f0 / 1e9:.5f}")
     print(f"rp_ohm = {rp:.2f}")
     print(f"ql = {loaded_q:.3f}")
     print(f"noise_factor = {factor:.3f}")
     print(f"fc_khz = {corner / 1e3:.2f}")
     print(f"ps_uw = {power * 1e6:.2f}")
-    print(f"pn_1m_dbc = {value:.2f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"sx_nv_rthz = {np.sqrt(tuning_density) * 1e9:.3f}")
+    print(f"pn_leeson_dbc = {leeson:.2f}")
+    print(f"pn_fm_dbc = {fm:.2f}")
+    print(f"pn_1m_dbc = {total:.2f}")
+
+
+def tuning_noise(kt):
+    """Density of the varactor's tuning variable at the offset in V^2/Hz, its bias resistors checked.
+
+    Rtuneo and XRC are in series on the VT path, so each must give 4kTR through the gain from VT.
+    """
+    table = vco.load(folder() / "tuning_noise.dat")
+    frequency = table["frequency"]
+    if not frequency[0] <= OFFSET <= frequency[-1]:
+        raise vco.MeasureError(f"the tuning noise sweep does not reach {OFFSET / 1e6:g} MHz")
+
+    def at_offset(name):
+        if name not in table:
+            raise vco.MeasureError(f"tuning_noise.dat has no column {name}")
+        return float(np.interp(OFFSET, frequency, table[name]))
+
+    total = at_offset("onoise_spectrum")
+    gain = total / at_offset("inoise_spectrum")
+
+    # compare the series resistors with 4kTR
+    source = at_offset("onoise_rtuneo")
+    expected = np.sqrt(4 * kt * at_offset("rtune_ohm")) * gain
+    if abs(source / expected - 1) > THERMAL_MATCH:
+        raise vco.MeasureError(f"Rtuneo gives {source * 1e9:.3f} nV/rtHz at the tuning variable, where 4kTR gives {expected * 1e9:.3f}")
+    feed = at_offset("onoise_n.xopen.xv.xrc.nr1")
+    expected = source * np.sqrt(at_offset("rc_ohm") / at_offset("rtune_ohm"))
+    if abs(feed / expected - 1) > THERMAL_MATCH:
+        raise vco.MeasureError(f"XRC gives {feed * 1e9:.3f} nV/rtHz at the tuning variable, where 4kTR gives {expected * 1e9:.3f}")
+
+    # report each group's share
+    print(f"tuning variable at {OFFSET / 1e6:g} MHz: {total * 1e9:.3f} nV/rtHz, {gain:.4f} V/V from VT", file=sys.stderr)
+    remainder = total ** 2
+    for group, names in BIAS_GROUPS.items():
+        part = sum(at_offset(name) ** 2 for name in names)
+        if not part > 0:
+            raise vco.MeasureError(f"the {group} makes no noise in the .noise run")
+        remainder -= part
+        print(f"  {group}: {np.sqrt(part) * 1e9:.3f} nV/rtHz, {100 * part / total ** 2:.1f} %", file=sys.stderr)
+    print(f"  other sources: {100 * remainder / total ** 2:.1f} %", file=sys.stderr)
+    return total ** 2
+
+
+def tuning_gain():
+    """Carrier slope against VT in Hz/V from the runs 25 mV either side of the nominal setting."""
+    points = []
+    for name in ("pn_tran_low.dat", "pn_tran.dat", "pn_tran_high.dat"):
+        wave = vco.load(folder() / name)
+        try:
+            carrier = settled_frequency(wave)
+        except vco.MeasureError as error:
+            raise vco.MeasureError(f"{name}: {error}") from error
+        points.append((vco.average(wave["time"], wave["v(vt)"], *SETTLED_WINDOW), carrier))
+    (low_tune, low), (tune, middle), (high_tune, high) = points
+    if not low_tune < tune < high_tune:
+        raise vco.MeasureError(f"VT of the gain runs is out of order: {low_tune:.4f}, {tune:.4f}, {high_tune:.4f} V")
+    lower = (middle - low) / (tune - low_tune)
+    upper = (high - middle) / (high_tune - tune)
+    print(f"tuning gain {lower / 1e6:.1f} MHz/V below and {upper / 1e6:.1f} MHz/V above VT {tune:.3f} V", file=sys.stderr)
+    if lower * upper <= 0:
+        raise vco.MeasureError("the tuning curve turns over at the nominal setting")
+    return (high - low) / (high_tune - low_tune)
 
 
 def flicker_corner(frequency, density):

@@ -170,12 +170,35 @@ def box_tc(temperatures, frequencies, reference=27.0):
     return float(box), float(slope)
 
 
-def nearest(candidates, target):
-    """The (key, value) pair whose value lies nearest target; ties go to the smallest key."""
-    pairs = sorted(candidates)
-    if not pairs:
-        raise MeasureError("no candidates to choose from")
-    return min(pairs, key=lambda pair: (abs(pair[1] - target), pair[0]))
+def crossing(points, target):
+    """VT where a tuning curve sampled at (VT, frequency) points reaches target, or None.
+
+    The curve is interpolated linearly on the first segment that brackets the target.
+    """
+    points = sorted(points)
+    if len(points) < 2 or not all(np.isfinite(value) and value > 0 for _, value in points):
+        raise MeasureError("a tuning curve needs two or more finite, positive frequencies")
+    for (low, f_low), (high, f_high) in zip(points[:-1], points[1:]):
+        if (f_low - target) * (f_high - target) <= 0 and f_low != f_high:
+            return low + (target - f_low) * (high - low) / (f_high - f_low)
+    return None
+
+
+def choose_setting(curves, target, centre):
+    """Code and VT of the setting nearest centre among the codes whose curve reaches target.
+
+    curves maps each code to its (VT, frequency) points. A code that never reaches target is
+    never chosen, whatever its frequency at centre.
+    """
+    settings = {}
+    for code, points in curves.items():
+        tune = crossing(points, target)
+        if tune is not None:
+            settings[code] = tune
+    if not settings:
+        raise MeasureError(f"no code reaches {target / 1e9:g} GHz")
+    code = min(sorted(settings), key=lambda key: abs(settings[key] - centre))
+    return code, settings[code]
 
 
 def leeson(noise_factor, power_w, loaded_q, f0, offset, flicker_corner, temperature=27.0):
@@ -185,3 +208,16 @@ def leeson(noise_factor, power_w, loaded_q, f0, offset, flicker_corner, temperat
     kt = 1.380649e-23 * (temperature + 273.15)
     value = (2 * noise_factor * kt / power_w) * (1 + (f0 / (2 * loaded_q * offset)) ** 2) * (1 + flicker_corner / offset)
     return 10 * math.log10(value)
+
+
+def fm_noise(gain, density, offset):
+    """Phase noise in dBc/Hz from a control voltage's noise, through a tuning gain in Hz/V.
+
+    The density is one-sided in V^2/Hz. Narrowband FM gives L = K^2 S / (2 fm^2).
+    """
+    values = (gain, density, offset)
+    if not all(math.isfinite(value) for value in values) or min(values) < 0:
+        raise MeasureError("the FM term needs finite, non-negative gain, density and offset")
+    if offset == 0 or gain == 0 or density == 0:
+        raise MeasureError("the FM term needs a non-zero gain, density and offset")
+    return 10 * math.log10(gain ** 2 * density / (2 * offset ** 2))

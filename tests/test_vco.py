@@ -123,11 +123,6 @@ def test_worst_peak_in_both_orders():
     assert first[0] == pytest.approx(0.19, rel=1e-3) and first[1] == pytest.approx(0.21, rel=1e-3)
 
 
-def test_nearest_in_both_orders():
-    forward = [((0, 0.6), 2.48e9), ((1, 0.6), 2.53e9)]
-    assert vco.nearest(forward, 2.5e9) == vco.nearest(forward[::-1], 2.5e9) == ((0, 0.6), 2.48e9)
-
-
 # Inputs that must fail
 
 @pytest.mark.parametrize("name", ["empty.dat", "truncated.dat", "text.dat", "nan.dat"])
@@ -213,3 +208,75 @@ def test_flat_line_is_flat_and_sine_is_not():
     sine = case("sine.dat")
     assert vco.flat(flat["time"], flat["vdiff"], 2e-9, 19e-9)
     assert not vco.flat(sine["time"], sine["vdiff"], 2e-9, 19e-9)
+
+
+# FM by the varactor's bias noise
+
+def test_fm_noise_known_answer():
+    # K = 200 MHz/V and S = 25e-18 V^2/Hz (5 nV/rtHz) give K^2 S = 1 Hz^2/Hz, so L = 1 / (2 fm^2)
+    value = vco.fm_noise(200e6, 25e-18, 1e6)
+    assert value == pytest.approx(10 * np.log10(1 / (2 * 1e6 ** 2)), abs=1e-9)
+    assert value == pytest.approx(-123.01, abs=0.01)
+
+
+def test_fm_noise_scales_with_gain_density_and_offset():
+    reference = vco.fm_noise(200e6, 25e-18, 1e6)
+    assert vco.fm_noise(400e6, 25e-18, 1e6) - reference == pytest.approx(20 * np.log10(2), abs=1e-9)
+    assert vco.fm_noise(200e6, 50e-18, 1e6) - reference == pytest.approx(10 * np.log10(2), abs=1e-9)
+    assert vco.fm_noise(200e6, 25e-18, 2e6) - reference == pytest.approx(-20 * np.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("gain, density, offset", [
+    (float("nan"), 25e-18, 1e6),
+    (200e6, float("nan"), 1e6),
+    (200e6, 25e-18, float("inf")),
+    (200e6, -25e-18, 1e6),
+    (-200e6, 25e-18, 1e6),
+    (200e6, 25e-18, -1e6),
+    (200e6, 25e-18, 0),
+])
+def test_fm_noise_garbled_inputs_fail(gain, density, offset):
+    with pytest.raises(vco.MeasureError):
+        vco.fm_noise(gain, density, offset)
+
+
+# Setting search
+
+def falling(top, gain):
+    """A falling tuning curve at the survey's VT points."""
+    return [(tune, top - gain * tune) for tune in (0.1, 0.35, 0.6, 0.85, 1.1)]
+
+
+def test_crossing_interpolates_on_the_bracketing_segment():
+    tune = vco.crossing(falling(2.6e9, 0.2e9), 2.5e9)
+    assert abs(tune - 0.5) < 1e-9
+
+
+def test_crossing_of_a_curve_that_misses_is_none():
+    assert vco.crossing(falling(2.6e9, 0.05e9), 2.5e9) is None
+
+
+def test_setting_skips_a_code_that_cannot_reach_the_target():
+    # Code 2 is nearest 2.5 GHz at VT 0.6 V (2.4952 GHz) but tops out at 2.4992 GHz.
+    curves = {2: falling(2.5e9, 0.008e9), 1: falling(2.54e9, 0.2e9), 3: falling(2.4e9, 0.2e9)}
+    assert abs(curves[2][2][1] - 2.5e9) < abs(curves[1][2][1] - 2.5e9)
+    code, tune = vco.choose_setting(curves, 2.5e9, 0.6)
+    assert code == 1
+    assert abs(tune - 0.2) < 1e-9
+
+
+def test_setting_takes_the_vt_nearest_centre_in_both_orders():
+    near, far = falling(2.62e9, 0.2e9), falling(2.57e9, 0.2e9)
+    assert vco.choose_setting({0: near, 1: far}, 2.5e9, 0.6) == (0, pytest.approx(0.6))
+    assert vco.choose_setting({0: far, 1: near}, 2.5e9, 0.6) == (1, pytest.approx(0.6))
+
+
+def test_setting_fails_when_no_code_reaches_the_target():
+    with pytest.raises(vco.MeasureError):
+        vco.choose_setting({0: falling(2.3e9, 0.1e9)}, 2.5e9, 0.6)
+
+
+def test_crossing_rejects_garbled_curves():
+    for curve in ([(0.1, 2.5e9)], [(0.1, float("nan")), (0.6, 2.4e9)], [(0.1, -1.0), (0.6, 2.4e9)]):
+        with pytest.raises(vco.MeasureError):
+            vco.crossing(curve, 2.5e9)

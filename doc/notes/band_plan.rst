@@ -41,3 +41,34 @@ Failure: bank switch against its two budgets
 A 60 um switch gave an on-Q of 26, and a 120 um switch an off residue of 12 %. The 96 um switch
 puts both at the edge at tt (Q 41, residue 9.9 %), and the on-Q falls to 24 at ss_hot. The
 row that this budget serves, the phase noise, is met.
+
+Band plan for the tracking bias
+-------------------------------
+
+The tracking bias puts 11 pF of cap_cmim in series with each side of the varactor, which
+compresses its span by about (11 / 13)^2, so the varactor grew to B 1000 um and A 200 um a side
+and the fixed PMOS shrank from 730 to 560 um. The plan asked for at most 2.25 GHz and at least
+2.78 GHz at tt, so that the cover rows hold at the passive crossings. ``signoff run`` gives
+2.219 to 2.815 GHz at tt, 2.289 GHz lowest at ss with bcs and 2.763 GHz highest at ff with wcs,
+and an overlap of at least 60.9 MHz anywhere.
+
+Failure: the nominal band missed 2.5 GHz
+----------------------------------------
+
+The first sizing with the precharge devices in place (fixed PMOS 575 um) put the top of code 2
+at 2.4965 GHz at tt (``tc`` bench survey, VT 0.1 V), so 2.5 GHz lay only in code 1 at VT 0.886 V.
+The precharge switches and the coupled nodes' wire loads had added about 0.03 pF a side. Fix: the
+fixed PMOS went to 560 um, which puts the 2.5 GHz setting in code 2 at VT 0.388 V at tt. The
+lowest frequency at ss with bcs (2.289 GHz) leaves no room to move the band further up.
+
+Room for the drawn core
+-----------------------
+
+The band plan keeps 0.25 pF a side for the drawn core's wiring and wells, to be taken out of
+the fixed PMOS. A what-if run (whole VCO, schematic, powered 30 ns runs as in the ``tc`` bench)
+added 0.25 pF of temperature-free capacitance to each tank node and cut the fixed PMOS from 560
+to 453 um. The cover held: 2.220 to 2.813 GHz at tt, 2.293 GHz lowest at ss with bcs and
+2.756 GHz highest at ff with wcs. The TC did not hold its margin, because the smaller fixed part
+carries less of the coil's share: 13.5 ppm/C at tt (code 2, VT 0.39 V) and 37.9 ppm/C at ff with
+wcs (code 1, VT 0.75 V), against 7.3 and 28.2 ppm/C now. Once the core is drawn, the fixed
+part's gate slope must rise with the capacitance that extraction adds.

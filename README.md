@@ -2,10 +2,12 @@
 
 Snavel is a 2.5 GHz LC VCO for the core-clock PLL of an inference accelerator, in IHP SG13G2 with
 sg13_lv devices only. A cross-coupled NMOS pair at a 2.5 mA tail drives a tank whose capacitance is
-temperature compensated: head-to-tail PMOS varactors and a fixed PMOS held in strong inversion
-lose capacitance as the die heats, against a coil whose loss pulls the frequency down. Four
-overlapping sub-bands, selected by two bit pins, and a tuning voltage of 0.1 to 1.1 V cover
-2.3 to 2.7 GHz. A differential source follower drives the PLL's first divider.
+temperature compensated. The head-to-tail PMOS varactor is AC-coupled to the tank and biased from
+a divider that follows the PMOS's own drift with temperature, so it holds its capacitance at every
+VT, and a fixed PMOS held in strong inversion loses capacitance as the die heats, against a coil
+whose loss pulls the frequency down. Four overlapping sub-bands, selected by two bit pins, and a
+tuning voltage of 0.1 to 1.1 V cover 2.3 to 2.7 GHz, with the frequency falling as VT rises. A
+differential source follower drives the PLL's first divider.
 
 ```
              VDD
@@ -13,7 +15,8 @@ overlapping sub-bands, selected by two bit pins, and a tuning voltage of 0.1 to 
         coil centre tap            lumped coil, 2 x 1 nH, Q 10 at 2.5 GHz (not drawn)
         TP ---+--- TN              tank nodes, DC at VDD
         |            |
-        +- varactor -+--- VT       head-to-tail PMOS pairs, common node biased from VT
+        +- varactor -+--- VT       head-to-tail PMOS pairs behind cap_cmim, common node from VT,
+        |            |             coupled nodes at 12 % of VDD rising 0.74 mV/K, precharged
         +- bank -----+--- B0 B1    strong-inversion PMOS, cap_cmim, 2 switched bits
         +- pair -----+             cross-coupled NMOS, gates wired across in vco
         |     |      |
@@ -28,37 +31,42 @@ overlapping sub-bands, selected by two bit pins, and a tuning voltage of 0.1 to 
 
 Every figure is from `signoff run signoff/snavel.toml` on the schematic (kit transistors with
 junction areas and estimated wire loads, no extracted layout yet), at the corners tt (1.2 V,
-27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C). The worst figure
-over those corners is given with its corner.
+27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), and from
+`signoff run signoff/crossings.toml` at the passive crossings ss_bcs and ff_wcs (1.2 V, 27 C,
+resistors and capacitors bcs or wcs). The worst figure over those corners is given with its
+corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.501 GHz at tt, 2.468 to 2.539 GHz over the corners | every corner |
-| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 317 mV | ss_hot |
-| Same, 30 fixed mismatch seeds | at least 180 mV | 314 mV | ss_hot |
-| Tank swing, single-ended, any band | at most 300 mV | 275 mV | ss_cold |
-| Largest MOS gate or drain voltage | at most 1.65 V | 1.58 V | ff_cold |
-| Lowest frequency | at most 2.3 GHz | 2.290 GHz | ss_cold |
-| Highest frequency | at least 2.7 GHz | 2.822 GHz | ff_cold |
-| Sub-band overlap | at least 1 MHz | 8.6 MHz | ss_cold |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 33.0 ppm/C | ss_hot |
-| Phase noise at 1 MHz (Leeson estimate) | at most -110 dBc/Hz | -114.2 dBc/Hz | ss_hot |
-| Supply power, reference included | at most 9.6 mW | 5.61 mW | tt |
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.471 GHz at tt, 2.469 to 2.475 GHz over the corners | every corner |
+| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 299 mV | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 296 mV | ss_hot |
+| Tank swing, single-ended, any band | at most 300 mV | 264 mV | ss_cold |
+| Largest MOS gate or drain voltage | at most 1.65 V | 1.56 V | ff_cold |
+| Lowest frequency | at most 2.3 GHz | 2.243 GHz (2.289 GHz at ss_bcs) | ff_cold |
+| Highest frequency | at least 2.7 GHz | 2.776 GHz (2.763 GHz at ff_wcs) | ff_cold |
+| Sub-band overlap | at least 1 MHz | 63.4 MHz (60.9 MHz at ff_wcs) | ss_hot |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 10.3 ppm/C (28.2 ppm/C at ff_wcs) | ff_cold |
+| Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
+| Supply power, reference included | at most 9.6 mW | 5.71 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.73 ns | ss_hot |
-| Tuning monotonic (project's own row) | every step rises | 0.32 MHz smallest step | ss_cold |
 | Model frequency against transistors | at most 0.5 % | not built yet | |
+| Tuning monotonic (project's own row) | every step falls | 2.38 MHz smallest fall | ff_cold |
+| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.3 ppm/C | tt |
 
-The stretch rows are missed: the TC is 23.0 ppm/C at tt and 33.0 ppm/C at ss_hot against
-15 ppm/C, and the phase noise is -114.2 dBc/Hz at ss_hot against -118 dBc/Hz. The same tank with
-a single PMOS varactor of the same span gives 40.2 ppm/C at tt. Every open item, with its reason,
-is in `signoff/pending`, and `make test` prints it.
+The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (7.3, 9.9 and 10.3 ppm/C) but not
+at the ff_wcs crossing (28.2 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
+corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor of the same span and
+no tracking bias gives 54.4 ppm/C at tt. Outside CI, `make crossings` finds the bottom of
+every band rising by up to 7.8 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an
+open case. Every open item, with its reason, is in `signoff/pending`, and `make test` prints it.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
-| VT | input | tuning voltage, 0.1 to 1.1 V, draws no DC current |
+| VT | input | tuning voltage, 0.1 to 1.1 V, draws no DC current; the frequency falls as VT rises |
 | B0, B1 | input | band bits, logic levels at VDD or VSS (code = 2 B1 + B0, code 3 is the lowest band) |
 | IREF | input | 250 uA reference current sunk into the IP |
 | OUTP, OUTN | output | buffered differential output, about 0.6 V DC, for a CML divider's clock pair |
@@ -78,26 +86,28 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 `make sim` simulates the whole VCO at the typical corner and prints its frequency (`f_ghz`), the
 buffer's smallest differential peak (`vbuf_mv`) and the tank's (`vtank_mv`), the start-up time and
 the supply power. `make test` runs the routine's tests, prints the open items and then runs
+`signoff run signoff/crossings.toml` (the project's own rows at the passive crossings) and
 `signoff run signoff/snavel.toml`, which simulates every bench at every corner and judges each
-row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the list of open items in
-`signoff/pending`.
+row of the specification. The last line is the verdict of the specification's configuration, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list
+of open items in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
-samples of the start-up bench at ss_hot, `make crossings` runs the shortest benches at the
-crossings of the ranges (slow devices with the smallest cap_cmim, fast with the largest, fast and
-hot at 1.08 V, slow and cold at 1.32 V), `make cv` maps the PMOS capacitance and `make plots`
-draws the datasheet's curves from the last sign-off run.
+samples of the start-up bench at ss_hot, `make crossings` runs every bench that judges a row at
+the crossings of the ranges (slow devices with the smallest cap_cmim, fast with the largest, fast
+and hot at 1.08 V, slow and cold at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and
+the supply pushing at tt, `make cv` maps the PMOS capacitance and `make plots` draws the
+datasheet's curves from the last sign-off run.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, and `vco` (with `vco_core`) |
-| `benches/` | ngspice decks, the `tc` command bench, the divider load and the PMOS C-V map |
+| `benches/` | ngspice decks, the `tc` command bench (with `tc_single` and `tc_window`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
 | `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) |
 | `tests/` | the routine's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, and `pending` |
+| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings, and `pending` |
 | `doc/` | the datasheet, the design review, design notes and plots |
 
 The datasheet is `doc/datasheet.rst`, and the design review table is `doc/design_review.rst`.
