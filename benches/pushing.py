@@ -1,29 +1,27 @@
 #!/usr/bin/env python3
 """Supply pushing at the nominal setting"""
-# Reads spec/values.csv of `signoff sim ... startup --at vdd=A,B` and prints the slope of the
-# settled frequency against the supply. Run by `make supply`.
+# Reads the command logs of `signoff sim ... tc_window --at vdd=A,B` and prints the slope of the
+# nominal setting's frequency (code 2, VT 0.6 V, 27 C, powered start) against the supply. Run by
+# `make supply`.
 
-import csv
 import re
 import sys
 from pathlib import Path
 
+FIGURE = re.compile(r"^f_60_ghz = ([\d.]+)$", re.M)
+SUPPLY = re.compile(r"_vdd_([\d.]+)$")
+
 
 def main(folder):
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        sys.exit(f"pushing: {path} is missing")
+    logs = sorted(Path(folder).glob("spec/tc_window/*/command.log"))
     points = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] != "function" or row["value"] in ("", "nan"):
-                continue
-            supply = re.search(r"vdd=([\d.]+)", row["where"])
-            if not supply:
-                sys.exit(f"pushing: no supply in {row['where']!r}")
-            points[float(supply[1])] = float(row["value"])
+    for path in logs:
+        supply, figure = SUPPLY.search(path.parent.name), FIGURE.findall(path.read_text())
+        if not supply or len(figure) != 1:
+            sys.exit(f"pushing: {path} gives no supply or not exactly one f_60_ghz")
+        points[float(supply[1])] = float(figure[0])
     if len(points) != 2:
-        sys.exit(f"pushing: expected two supplies in {path}, found {sorted(points)}")
+        sys.exit(f"pushing: expected two supplies under {folder}, found {sorted(points)}")
     (low, f_low), (high, f_high) = sorted(points.items())
     print(f"f_ghz at {low:g} V = {f_low:.6f}")
     print(f"f_ghz at {high:g} V = {f_high:.6f}")

@@ -156,7 +156,9 @@ def main():
             worst = 0.0
             for tune in WINDOW:
                 box, slope = bench.tc(NOMINAL_CODE, tune)
+                reference = bench.frequency(NOMINAL_CODE, tune, REFERENCE)
                 print(f"code {NOMINAL_CODE}, VT {tune} V: box {box:.2f} ppm/C, slope {slope:.2f} ppm/C", file=sys.stderr)
+                print(f"f_{round(tune * 100)}_ghz = {reference / 1e9:.6f}")
                 print(f"tc_{round(tune * 100)}_ppm = {box:.3f}")
                 worst = max(worst, box)
             print(f"tc_ppm = {worst:.3f}")

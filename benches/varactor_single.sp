@@ -2,7 +2,7 @@
 * One PMOS a side, gate on the tank and well on the common node, as the simple varactor of
 * "A New Temperature Compensation Method for a 2.5 GHz Integrated VCO", section 4. It has no
 * tracking bias and no coupling, and its width gives the compensated varactor's span at tt
-* (about 0.69 pF a side from VT 0.1 to 1.1 V, .ac at 2.5 GHz).
+* (0.69 pF a side from VT 0.1 to 1.1 V, against 0.68 pF, .ac at 2.5 GHz).
 .subckt varactor_single P N VT VDD VSS
 XAP COM P COM COM sg13_lv_pmos w=710u l=0.2u ng=284
 XAN COM N COM COM sg13_lv_pmos w=710u l=0.2u ng=284

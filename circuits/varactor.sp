@@ -2,9 +2,9 @@
 .subckt varactor P N VT VDD VSS
 
 * coupling to the tank
-* About 11 pF a side, six times the varactor's largest capacitance, so the coupled node keeps
-* 0.83 of the tank's swing. The bottom plate goes on the tank, where its parasitic counts as
-* fixed capacitance.
+* About 11 pF a side, 4.7 times the varactor's largest capacitance (2.3 pF at tt), so the
+* coupled node keeps 0.82 to 0.89 of the tank's swing. The bottom plate goes on the tank, where
+* its parasitic counts as fixed capacitance.
 XCCP QP P cap_cmim w=85u l=85u
 XCCN QN N cap_cmim w=85u l=85u
 

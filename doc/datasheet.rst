@@ -212,9 +212,10 @@ below).
 
 The common node follows VT through 400 ohm, so the tuning port is wideband, and VT draws no DC
 current. The varactor's coupled nodes are biased at 12 % of VDD, so the supply moves the
-varactor's bias only a little. At the nominal setting the supply pushing is -12.5 MHz/V at tt
-(2.4728 GHz at 1.14 V and 2.4713 GHz at 1.26 V, ``make supply``, schematic, recorded in
-``doc/supply_tt.txt``), against a tuning gain of -204 MHz/V. The tail's cascoded mirror sets the amplitude, so
+varactor's bias only a little. At the nominal setting the supply pushing is -7.5 MHz/V at tt
+(2.4696 GHz at 1.14 V and 2.4687 GHz at 1.26 V, code 2 at VT 0.6 V from powered starts of the
+``tc_window`` bench, ``make supply``, schematic, recorded in ``doc/supply_tt.txt``), against a
+tuning gain of -204 MHz/V. The tail's cascoded mirror sets the amplitude, so
 supply rejection is claimed for the amplitude only.
 
 Temperature

@@ -105,7 +105,7 @@ no bench covers them.
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
      - The varactor now sits at 12 % of VDD less VT, and the datasheet states the pushing
-       (-12.5 MHz/V at tt) and claims supply rejection for the amplitude only.
+       (-7.5 MHz/V at tt) and claims supply rejection for the amplitude only.
      - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
      - The filter tau must count 1/gm of the diode and the mirror gates.
