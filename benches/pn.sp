@@ -61,12 +61,13 @@ noise v(xcm) vtune dec 10 100k 10meg 1
 setplot noise5
 let rtune_ohm = 0 * frequency + @rtuneo[resistance]
 let rc_ohm = 0 * frequency + @n.xopen.xv.xrc.nr1[r_dc]
-wrdata tuning_noise.dat onoise_spectrum inoise_spectrum onoise_rtuneo onoise_n.xopen.xv.xrc.nr1 onoise_n.xopen.xv.xrqp.nr1 onoise_n.xopen.xv.xrqn.nr1 onoise_n.xopen.xv.xrt.nr1 onoise_n.xopen.xv.xrb.nr1 rtune_ohm rc_ohm
+* write every generator, since the drawn varactor's resistors are pieces with Magic's names
+write tuning_noise.raw
 
 * closed-loop amplitude
 setplot const
 save v(xdut.tp) v(xdut.tn) v(vt) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
-tran 1p 30n 0 2p
+tran 1p 30n 0 3p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
 wrdata pn_tran.dat vtank v(vt) qcm
@@ -76,14 +77,14 @@ destroy
 setplot const
 let nominal = @vtune[dc]
 alter vtune dc = nominal - 25m
-tran 1p 30n 0 2p
+tran 1p 30n 0 3p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
 wrdata pn_tran_low.dat vtank v(vt) qcm
 destroy
 setplot const
 alter vtune dc = nominal + 25m
-tran 1p 30n 0 2p
+tran 1p 30n 0 3p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
 wrdata pn_tran_high.dat vtank v(vt) qcm

@@ -1,4 +1,6 @@
 * Snavel start-up from a supply step
+* KLU halves the factor time of the extracted core; transients only, since it breaks .noise
+.option klu
 .include circuits/coil.sp
 .include circuits/vco.sp
 .include benches/divload.sp
@@ -29,7 +31,7 @@ Xload outp outn vddl 0 divload
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(vt) v(xdut.tp) v(xdut.tn) i(vsup) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
-tran 1p 70n 0 2p uic
+tran 1p 70n 0 3p uic
 let vbuf = v(outp) - v(outn)
 let vtank = v(xdut.tp) - v(xdut.tn)
 let isup = -i(vsup)

@@ -25,6 +25,7 @@ JOBS = 4
 
 DECK = """* Snavel frequency at one setting and temperature
 {header}
+.option klu
 .temp {temperature}
 .include {netlist}
 .param vtune={tune} bit0={bit0} bit1={bit1}
@@ -34,7 +35,7 @@ DECK = """* Snavel frequency at one setting and temperature
 set wr_vecnames
 set wr_singlescale
 save v(xdut.tp) v(xdut.tn) v(vt) {bias_nodes}
-tran 1p 30n 0 2p
+tran 1p 30n 0 3p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let qcm = {bias}
 wrdata {name}.dat vtank v(vt) qcm

@@ -3,9 +3,11 @@
 
 * fixed oxide part, PMOS in strong inversion
 * Well on the tank and gate about 0.8 V below it, so the channel stays inverted over the whole
-* swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing.
-XFP P FG P P sg13_lv_pmos w=560u l=0.2u ng=224
-XFN N FG N N sg13_lv_pmos w=560u l=0.2u ng=224
+* swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing. The width
+* centres the bands on the extracted core, where the post-layout card gives less oxide
+* capacitance for each um than the schematic's.
+XFP P FG P P sg13_lv_pmos w=680u l=0.2u ng=272
+XFN N FG N N sg13_lv_pmos w=680u l=0.2u ng=272
 
 * fixed part gate bias, 0.38 V at 1.2 V, rising about 0.9 mV/K
 * The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls about
@@ -15,7 +17,18 @@ XFN N FG N N sg13_lv_pmos w=560u l=0.2u ng=224
 * node's time constant near 5 ns.
 XRT VDD FT VSS rhigh w=2u l=1.6u b=0
 XRU FT FG VSS rppd w=1u l=11.2u b=0
-XRB FG VSS VSS rsil w=0.5u l=143u b=0
+* The rsil leg is drawn folded, as 11 equal pieces in series (143 um in all).
+XRB1 FG FB1 VSS rsil w=0.5u l=13u b=0
+XRB2 FB1 FB2 VSS rsil w=0.5u l=13u b=0
+XRB3 FB2 FB3 VSS rsil w=0.5u l=13u b=0
+XRB4 FB3 FB4 VSS rsil w=0.5u l=13u b=0
+XRB5 FB4 FB5 VSS rsil w=0.5u l=13u b=0
+XRB6 FB5 FB6 VSS rsil w=0.5u l=13u b=0
+XRB7 FB6 FB7 VSS rsil w=0.5u l=13u b=0
+XRB8 FB7 FB8 VSS rsil w=0.5u l=13u b=0
+XRB9 FB8 FB9 VSS rsil w=0.5u l=13u b=0
+XRB10 FB9 FB10 VSS rsil w=0.5u l=13u b=0
+XRB11 FB10 VSS VSS rsil w=0.5u l=13u b=0
 
 * bit 0, one unit of 0.45 pF a side
 * The switch width balances on-Q against off residue.
@@ -55,7 +68,4 @@ XRLN LN N VSS rppd w=2u l=2.4u b=0
 * otherwise reaches 300 mV at VT 1.1 V cold. It costs about 1 dB of phase noise.
 XRD P N VSS rppd w=1u l=15u b=0
 
-* estimated wire loads
-XCWP P VSS cparasitic c=15f
-XCWN N VSS cparasitic c=15f
 .ends bank

@@ -26,11 +26,4 @@ XMCT S IREF T VSS sg13_lv_nmos w=200u l=0.3u ng=20       ; 20 cascode units, 10x
 * kickback reaches the tail gate only through the filter. The resistor isolates the route.
 XRB D VB VSS rppd w=1u l=1u b=0
 
-* wire loads
-XCWB VB VSS cparasitic c=20f
-XCWD D VSS cparasitic c=5f
-XCWA IREF VSS cparasitic c=5f
-XCWG G VSS cparasitic c=5f
-XCWT T VSS cparasitic c=5f
-XCWS S VSS cparasitic c=10f
 .ends tail

@@ -4,19 +4,25 @@
 * coupling to the tank
 * About 11 pF a side, 4.7 times the varactor's largest capacitance (2.3 pF at tt), so the
 * coupled node keeps 0.82 to 0.89 of the tank's swing. The bottom plate goes on the tank, where
-* its parasitic counts as fixed capacitance.
-XCCP QP P cap_cmim w=85u l=85u
-XCCN QN N cap_cmim w=85u l=85u
+* its parasitic counts as fixed capacitance. Each is drawn as two equal halves, since one MIM
+* may hold at most 5625 um^2.
+XCCP1 QP P cap_cmim w=57.8u l=62.5u
+XCCP2 QP P cap_cmim w=57.8u l=62.5u
+XCCN1 QN N cap_cmim w=57.8u l=62.5u
+XCCN2 QN N cap_cmim w=57.8u l=62.5u
 
 * B devices, gate on the common node and well on the coupled node
-* Their accumulation edge tunes most of each band, from VT 0.5 to 1.1 V.
-XBP QP COM QP QP sg13_lv_pmos w=1000u l=0.2u ng=400
-XBN QN COM QN QN sg13_lv_pmos w=1000u l=0.2u ng=400
+* Their accumulation edge tunes most of each band, from VT 0.5 to 1.1 V. Drawn, the kit's
+* post-layout card takes 23 % of an 0.2 um device's span away, so the width is 1.3 times the
+* schematic design's 1000 um.
+XBP QP COM QP QP sg13_lv_pmos w=1300u l=0.2u ng=520
+XBN QN COM QN QN sg13_lv_pmos w=1300u l=0.2u ng=520
 
 * A devices, gate on the coupled node and well on the common node
-* Their inversion edge adds the steep middle of each band, near VT 0.5 V.
-XAP COM QP COM COM sg13_lv_pmos w=200u l=0.16u ng=80
-XAN COM QN COM COM sg13_lv_pmos w=200u l=0.16u ng=80
+* Their inversion edge adds the steep middle of each band, near VT 0.5 V. At 0.16 um the
+* post-layout card loses a third of the span, so the width is 1.5 times the first 200 um.
+XAP COM QP COM COM sg13_lv_pmos w=300u l=0.16u ng=120
+XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 
 * common node from VT
 * About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
@@ -67,10 +73,4 @@ XSP QP PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XSN QN PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XKP QP PC cap_cmim w=3.8u l=3.8u
 
-* estimated wire loads
-XCWP P VSS cparasitic c=15f
-XCWN N VSS cparasitic c=15f
-XCWC COM VSS cparasitic c=10f
-XCWQP QP VSS cparasitic c=10f
-XCWQN QN VSS cparasitic c=10f
 .ends varactor

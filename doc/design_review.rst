@@ -6,14 +6,16 @@ cases through it by reading and arithmetic, and each finding below was then fixe
 left open with its reason. Findings DR1 to DR16 come from that review. Findings R1 and R2 come from
 a second reading of the plan. Findings DR17 to DR24 come from a review of the first cut, run at
 conditions that its own configuration did not cover, and of the revised plan's tracking bias.
-Findings F1 onwards were found while the circuits were designed and simulated. Each row names the bench, test or run that covers it. A row whose cover is a
+Findings F1 onwards were found while the circuits were designed, simulated and drawn. Each row names the bench, test or run that covers it. A row whose cover is a
 pending item in ``signoff/pending`` is still open.
 
 Severity is S (a row of the specification fails, or CI cannot judge it) or M (a margin or a
-figure of merit). Every figure here is from a schematic simulation at the named corner: those of
-the DR and R rows from the project's benches (``signoff run signoff/snavel.toml`` or
-``make crossings``), and those of the F rows from the design runs of the block concerned where
-no bench covers them.
+figure of merit). The figures of rows up to F21 are from schematic simulations at the named
+corner: those of the DR and R rows from the project's benches (``signoff run
+signoff/snavel.toml`` or ``make crossings``), and those of the F rows from the design runs of the
+block concerned where no bench covers them. Rows F22 onwards were found on the extracted core,
+and their figures are from extracted runs. Where a row's fix names a figure, the circuit has
+since been drawn; the datasheet gives the extracted figures.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +32,8 @@ no bench covers them.
      - S
      - The C-V map was run first. Strong inversion loses about 180 ppm/K, so the bank's fixed
        part is a PMOS held in strong inversion. The varactor's drift is cancelled by its own
-       tracking bias (DR17), and its B devices (1000 um) are five times as wide as its A devices
-       (200 um).
+       tracking bias (DR17), and its B devices (1300 um as drawn) are over four times as wide as
+       its A devices (300 um).
      - ``make cv`` and its plot, the ``tc`` and ``tc_single`` benches
    * - DR2
      - VT relaxes through its source for tens of ns after a step, so frequencies read high.
@@ -42,7 +44,7 @@ no bench covers them.
    * - DR3
      - About 1.7 pF a side of fixed capacitance belonged to no block.
      - S
-     - The bank holds the fixed part, a strong-inversion PMOS of 560 um a side (about 1.3 pF).
+     - The bank holds the fixed part, a strong-inversion PMOS of 680 um a side as drawn (F22).
      - ``startup`` and ``tuning`` at tt
    * - DR4
      - Sub-band overlap closes at ss, 1.08 V and cap wcs.
@@ -251,7 +253,7 @@ no bench covers them.
      - S
      - The bias sits near VSS, where the window no longer moves with the supply (see F17). The
        varactor was re-sized (B 1000 um, A 200 um) behind 11 pF of coupling a side, and the fixed
-       part cut from 730 to 560 um.
+       part cut from 730 to 560 um; the drawn core widened both again (F22).
      - ``tuning`` at every corner and crossing, ``tuning_monotonic``
    * - DR21
      - The tracking bias cannot settle through its resistors within the start-up window.
@@ -309,8 +311,38 @@ no bench covers them.
      - ``crossing_startup`` in ``signoff/crossings.toml``, ``make crossings``
    * - F21
      - At ff, 1.08 V, 105 C with res and cap bcs every band rises by 5.1 to 7.8 MHz from VT 0.1
-       to 0.35 V before it falls.
+       to 0.35 V before it falls (up to 9.58 MHz on the extracted core).
      - M
      - Open. The B devices' inversion foot reaches the bottom of VT there, and a lower bias
        cannot track 0.75 mV/K (``doc/notes/tracking_bias.rst``).
      - ``make crossings`` (``doc/crossings.txt``), pending: ``crossing_fold``
+   * - F22
+     - The kit's post-layout MOS card leaves the gate's fringe to the extraction, and Magic gives
+       back only part of it, so the extracted tank ran 7 % high (2.643 GHz at the nominal
+       setting), the varactor lost 22 % of its span and the bank's on-Q fell to 36.9 at tt.
+     - S
+     - B devices 1300 um, A devices 300 um and the fixed PMOS 680 um, each redrawn
+       (``doc/notes/extracted_core.rst``).
+     - every cover row, ``tc`` and ``tc_window`` on the extracted core; ``varactor_q`` and
+       ``bank_q`` in the blocks' configurations
+   * - F23
+     - Magic writes one transistor for each finger (1452 in the varactor), which slows every
+       whole-VCO transient.
+     - M
+     - ``layout/merge.py`` merges the fingers, and each drawn cell's ``extracted`` key names the
+       merged netlist, which ``signoff run`` matches against the schematic and Magic's
+       capacitance. Transient decks use KLU.
+     - ``signoff run`` (pex check of every drawn cell), CI time
+   * - F24
+     - The drawn varactor folds its bias resistors into pieces named by place, so the ``pn``
+       bench's 4kTR checks lost their resistors.
+     - S
+     - The bench writes every noise generator and the measurement groups the varactor's
+       resistors by place; matched devices keep their schematic names.
+     - ``pn`` at every corner
+   * - F25
+     - A drain tower that stops one via short of its strap leaves half of a pair device's drain
+       open, and nothing but LVS finds it before silicon.
+     - S
+     - Planted as ``tests/faults/pair_drain_via.patch``.
+     - the fault entry in ``signoff/pair.toml`` (LVS)

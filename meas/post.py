@@ -1,6 +1,7 @@
 """Figures from the benches' waveforms"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,18 +13,18 @@ from meas import spice, vco
 START_LEVEL = 0.2
 STARTUP_WINDOW = (50e-9, 70e-9)
 SETTLED_WINDOW = (20e-9, 30e-9)
-TUNING_POINTS = [0.1, 0.35, 0.6, 0.8, 0.9, 1.0, 1.1]
+TUNING_POINTS = [0.1, 0.35, 0.6, 0.85, 1.1]
 TUNING_SENSE = -1
 IREF = 250e-6
 OFFSET = 1e6
 
-# Varactor bias resistors of the open-loop copy, by group
+# Varactor bias resistors of the open-loop copy, by group; the drawn varactor's pieces go to the last
+VARACTOR_RESISTORS = re.compile(r"onoise_n\.xopen\.xv\.[^.]+\.nr1$")
 BIAS_GROUPS = {
     "VT source (Rtuneo)": ["onoise_rtuneo"],
     "common node feed (XRC)": ["onoise_n.xopen.xv.xrc.nr1"],
-    "coupled node feeds (XRQP, XRQN)": ["onoise_n.xopen.xv.xrqp.nr1", "onoise_n.xopen.xv.xrqn.nr1"],
-    "coupled node divider (XRT, XRB)": ["onoise_n.xopen.xv.xrt.nr1", "onoise_n.xopen.xv.xrb.nr1"],
 }
+OTHER_GROUP = "coupled node feeds, divider and precharge resistors"
 THERMAL_MATCH = 0.05
 
 
@@ -183,14 +184,14 @@ def tuning_noise(kt):
 
     Rtuneo and XRC are in series on the VT path, so each must give 4kTR through the gain from VT.
     """
-    table = vco.load(folder() / "tuning_noise.dat")
+    table = spice.read_raw(folder() / "tuning_noise.raw")
     frequency = table["frequency"]
     if not frequency[0] <= OFFSET <= frequency[-1]:
         raise vco.MeasureError(f"the tuning noise sweep does not reach {OFFSET / 1e6:g} MHz")
 
     def at_offset(name):
         if name not in table:
-            raise vco.MeasureError(f"tuning_noise.dat has no column {name}")
+            raise vco.MeasureError(f"tuning_noise.raw has no vector {name}")
         return float(np.interp(OFFSET, frequency, table[name]))
 
     total = at_offset("onoise_spectrum")
@@ -209,7 +210,9 @@ def tuning_noise(kt):
     # report each group's share
     print(f"tuning variable at {OFFSET / 1e6:g} MHz: {total * 1e9:.3f} nV/rtHz, {gain:.4f} V/V from VT", file=sys.stderr)
     remainder = total ** 2
-    for group, names in BIAS_GROUPS.items():
+    named = {name for names in BIAS_GROUPS.values() for name in names}
+    others = sorted(name for name in table if VARACTOR_RESISTORS.match(name) and name not in named)
+    for group, names in [*BIAS_GROUPS.items(), (OTHER_GROUP, others)]:
         part = sum(at_offset(name) ** 2 for name in names)
         if not part > 0:
             raise vco.MeasureError(f"the {group} makes no noise in the .noise run")

@@ -72,3 +72,10 @@ to 453 um. The cover held: 2.220 to 2.813 GHz at tt, 2.293 GHz lowest at ss with
 carries less of the coil's share: 13.5 ppm/C at tt (code 2, VT 0.39 V) and 37.9 ppm/C at ff with
 wcs (code 1, VT 0.75 V), against 7.3 and 28.2 ppm/C now. Once the core is drawn, the fixed
 part's gate slope must rise with the capacitance that extraction adds.
+
+The drawn core turned out otherwise: the extraction's wiring stayed near 0.2 pF a side, but the
+kit's post-layout device card took more capacitance out of every transistor than the wiring
+added, so the bands moved up and the varactor lost span. The fixed PMOS therefore grew to 680 um
+instead of shrinking, and the varactor to B 1300 um and A 300 um. The TC held without a change of
+the gate slope: 11.5 ppm/C at tt and 32.1 ppm/C at ff with wcs on the extracted core
+(``doc/notes/extracted_core.rst``).

@@ -78,4 +78,5 @@ nodes the large B devices reach the foot of their inversion edge, and at ff that
 nearest zero bias and widens with heat more than the 0.75 mV/K that the bias tracks. Moving the
 window away from the valley needs a lower bias, and a bias below 0.15 V cannot rise 0.75 mV/K
 from a divider of kit resistors. The case is listed as ``crossing_fold`` in ``signoff/pending``.
-No fix has been tried yet.
+No fix has been tried yet. On the extracted core, with the wider B devices, the same crossing
+reads -9.58 MHz (``make crossings``, ``doc/crossings.txt``).

@@ -76,8 +76,8 @@ Varactor
 
 VQ comes from an rhigh over rsil divider at 12 % of VDD and rises 0.74 mV/K at tt.
 With VT at 0.1 to 1.1 V, x runs from about 0.05 V down to -0.95 V. The B devices
-(1000 um) tune on their accumulation edge, which covers most of each band from VT
-0.5 to 1.1 V, and the A devices (200 um) add their inversion edge near VT 0.5 V.
+(1300 um) tune on their accumulation edge, which covers most of each band from VT
+0.5 to 1.1 V, and the A devices (300 um) add their inversion edge near VT 0.5 V.
 The frequency therefore falls as VT rises. Each band is flat near VT 0.1 V, where
 both devices sit at the bottom of the valley, and steepest near VT 1.1 V. The
 window is VT less 0.15 V at every supply, so the curve stays monotonic at 1.08 V.
@@ -85,7 +85,7 @@ window is VT less 0.15 V at every supply, so the curve stays monotonic at 1.08 V
 Fixed part
 ----------
 
-The fixed PMOS (560 um a side, about 1.3 pF) has its well on the tank and its gate
+The fixed PMOS (680 um a side) has its well on the tank and its gate
 on node FG, which a divider of rhigh and rppd over rsil holds at 0.382 V at 1.2 V.
 FG rises 0.90 to 0.93 mV/K at the three resistor corners and moves the device along
 its inversion shoulder, so the bank's capacitance with both bits off falls about

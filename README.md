@@ -29,37 +29,46 @@ differential source follower drives the PLL's first divider.
 
 ## Results
 
-Every figure is from `signoff run signoff/snavel.toml` on the schematic (kit transistors with
-junction areas and estimated wire loads, no extracted layout yet), at the corners tt (1.2 V,
-27 C), ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), and from
-`signoff run signoff/crossings.toml` at the passive crossings ss_bcs and ff_wcs (1.2 V, 27 C,
-resistors and capacitors bcs or wcs). The worst figure over those corners is given with its
-corner.
+Every figure is from `signoff run signoff/snavel.toml` on the extracted core (pair, varactor,
+bank and tail drawn by `layout/core.py` and extracted by Magic with capacitance only; coil,
+buffer and the wires between the blocks as schematic models), at the corners tt (1.2 V, 27 C),
+ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), and from `signoff run
+signoff/crossings.toml` at the passive crossings ss_bcs and ff_wcs (1.2 V, 27 C, resistors and
+capacitors bcs or wcs). The worst figure over those corners is given with its corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.471 GHz at tt, 2.469 to 2.475 GHz over the corners | every corner |
-| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 299 mV | ss_hot |
-| Same, 30 fixed mismatch seeds | at least 180 mV | 296 mV | ss_hot |
-| Tank swing, single-ended, any band | at most 300 mV | 264 mV | ss_cold |
-| Largest MOS gate or drain voltage | at most 1.65 V | 1.56 V | ff_cold |
-| Lowest frequency | at most 2.3 GHz | 2.243 GHz (2.289 GHz at ss_bcs) | ff_cold |
-| Highest frequency | at least 2.7 GHz | 2.776 GHz (2.763 GHz at ff_wcs) | ff_cold |
-| Sub-band overlap | at least 1 MHz | 63.4 MHz (60.9 MHz at ff_wcs) | ss_hot |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 10.3 ppm/C (28.2 ppm/C at ff_wcs) | ff_cold |
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.467 GHz at tt, 2.461 to 2.476 GHz over the corners | every corner |
+| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 297 mV | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 294 mV (257 mV on the schematic) | ss_hot |
+| Tank swing, single-ended, any band | at most 300 mV | 263 mV | ff_cold |
+| Largest MOS gate or drain voltage | at most 1.65 V | 1.55 V | ff_cold |
+| Lowest frequency | at most 2.3 GHz | 2.252 GHz (2.291 GHz at ss_bcs) | ff_cold |
+| Highest frequency | at least 2.7 GHz | 2.769 GHz (2.756 GHz at ff_wcs) | ff_cold |
+| Sub-band overlap | at least 1 MHz | 70.5 MHz (69.2 MHz at ff_wcs) | ss_hot |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 11.5 ppm/C (32.1 ppm/C at ff_wcs) | tt |
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
-| Supply power, reference included | at most 9.6 mW | 5.71 mW | tt |
-| Tail filter time constant | at most 5 ns | 3.73 ns | ss_hot |
+| Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
+| Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
 | Model frequency against transistors | at most 0.5 % | not built yet | |
-| Tuning monotonic (project's own row) | every step falls | 2.38 MHz smallest fall | ff_cold |
-| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.3 ppm/C | tt |
+| Tuning monotonic (project's own row) | every step falls | 3.07 MHz smallest fall | ff_cold |
+| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 16.5 ppm/C | tt |
 
-The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (7.3, 9.9 and 10.3 ppm/C) but not
-at the ff_wcs crossing (28.2 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
-corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor of the same span and
-no tracking bias gives 54.4 ppm/C at tt. Outside CI, `make crossings` finds the bottom of
-every band rising by up to 7.8 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an
-open case. Every open item, with its reason, is in `signoff/pending`, and `make test` prints it.
+The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
+LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
+
+| Cell | Area | Wiring capacitance | Row of the block alone | Worst |
+|---|---|---|---|---|
+| pair | 509 um2 | 103.5 fF | gm of each device at 1.25 mA, at least 15.7 mS | 17.1 mS at ss_hot |
+| tail | 2134 um2 | 293.7 fF | tail current, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
+| bank | 6251 um2 | 357.5 fF | Q a side with both bits on, at least 40 at tt | 40.5 |
+| varactor | 31704 um2 | 1043.3 fF | smallest Q a side over VT, at least 40 | 524 at ss_hot |
+
+The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (11.5, 4.7 and 10.1 ppm/C) but not
+at the ff_wcs crossing (32.1 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
+corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and no tracking bias
+gives 105.8 ppm/C at tt. Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. Every open item, with its reason, is in
+`signoff/pending`, and `make test` prints it.
 
 ## Ports
 
@@ -77,37 +86,45 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command: runs every bench at every corner and judges the rows |
+| `signoff` | the project's sign-off command: runs every bench at every corner, checks the drawn cells and judges the rows |
 | ngspice 45 | every simulation, with the kit's OSDI models |
+| KLayout | draws the core with the kit's PCells (`make layout`), and runs the kit's DRC under `signoff` |
+| Magic and Netgen | extraction and LVS under `signoff` |
 | Python 3 with numpy | the measurement routine in `meas/` and the command benches |
 | pytest | the routine's tests |
 | matplotlib | only for `make cv` and `make plots` |
 
-`make sim` simulates the whole VCO at the typical corner and prints its frequency (`f_ghz`), the
-buffer's smallest differential peak (`vbuf_mv`) and the tank's (`vtank_mv`), the start-up time and
-the supply power. `make test` runs the routine's tests, prints the open items and then runs
-`signoff run signoff/crossings.toml` (the project's own rows at the passive crossings) and
-`signoff run signoff/snavel.toml`, which simulates every bench at every corner and judges each
-row of the specification. The last line is the verdict of the specification's configuration, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list
-of open items in `signoff/pending`.
+`make layout` draws the pair, varactor, bank and tail into `build/layout/`, and `make extract`
+extracts each with Magic (capacitance only) and merges its fingers into multi-finger devices for
+the whole-VCO benches. `make sim` simulates the whole VCO at the typical corner and prints its
+frequency (`f_ghz`), the buffer's smallest differential peak (`vbuf_mv`) and the tank's
+(`vtank_mv`), the start-up time and the supply power. `make test` runs the routine's tests,
+extracts the core, prints the open items and then runs, all at once, `signoff run` on each drawn
+cell's configuration (DRC, LVS, extraction and one row of the block alone), on
+`signoff/crossings.toml` (the project's own rows at the passive crossings) and on
+`signoff/snavel.toml` (every row of the specification on the extracted core), and the
+mismatch row's 30 samples on the schematic. The last line is the verdict of the specification's
+configuration, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the list of open items in `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
-samples of the start-up bench at ss_hot, `make crossings` runs every bench that judges a row at
-the crossings of the ranges (slow devices with the smallest cap_cmim, fast with the largest, fast
-and hot at 1.08 V, slow and cold at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and
-the supply pushing at tt, `make cv` maps the PMOS capacitance and `make plots` draws the
-datasheet's curves from the last sign-off run.
+samples of the start-up bench at ss_hot on the schematic, `make crossings` runs every bench that
+judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
+devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
+at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the supply pushing at tt, `make cv`
+maps the PMOS capacitance, `make plots` draws the datasheet's curves from the last sign-off run
+and `make layout-plots` the pictures of the drawn cells.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, and `vco` (with `vco_core`) |
-| `benches/` | ngspice decks, the `tc` command bench (with `tc_single` and `tc_window`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
+| `benches/` | ngspice decks (the drawn blocks' `pair_gm`, `tail_iout`, `bank_q` and `varactor_q` among them), the `tc` command bench (with `tc_single` and `tc_window`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
 | `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) |
-| `tests/` | the routine's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings, and `pending` |
+| `tests/` | the routine's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a cross-coupling slip and a missing via in the pair's layout) |
+| `layout/` | `core.py`, which draws the four cells, `merge.py`, which merges the extracted fingers, and `plot.py` for the cell pictures |
+| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings, one configuration for each drawn cell, and `pending` |
 | `doc/` | the datasheet, the design review, design notes and plots |
 
 The datasheet is `doc/datasheet.rst`, and the design review table is `doc/design_review.rst`.
