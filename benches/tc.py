@@ -1,16 +1,10 @@
 """Frequency TC at the setting nearest 2.5 GHz"""
 
 import argparse
-import os
-import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas import vco  # noqa: E402
-from meas.post import settled_frequency  # noqa: E402
+import runs
+from meas import vco
 
 TARGET = 2.5e9
 CENTRE = 0.6
@@ -21,97 +15,9 @@ WINDOW = [0.35, 0.6, 0.85]
 NOMINAL_CODE = 2
 SEARCH_STEPS = 4
 TOLERANCE = 0.5e6
-JOBS = 4
-
-DECK = """* Snavel frequency at one setting and temperature
-{header}
-.option klu
-.temp {temperature}
-.include {netlist}
-.param vtune={tune} bit0={bit0} bit1={bit1}
-.include benches/powered.sp
-{single}
-.control
-set wr_vecnames
-set wr_singlescale
-save v(xdut.tp) v(xdut.tn) v(vt) {bias_nodes}
-tran 1p 30n 0 3p
-let vtank = v(xdut.tp) - v(xdut.tn)
-let qcm = {bias}
-wrdata {name}.dat vtank v(vt) qcm
-.endc
-.end
-"""
-
-# The single-varactor tank takes the comparison varactor in place of the compensated one,
-# whose definition in the netlist is renamed out of the way. Its bias node is the common node,
-# which stands in for the coupled nodes in the drift check.
-SINGLE = """.include benches/varactor_single.sp
-.subckt varactor P N VT VDD VSS
-XS P N VT VDD VSS varactor_single
-.ends varactor
-"""
-BIAS = {False: ("v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)", "(v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2"),
-        True: ("v(xdut.xc.xv.xs.com)", "v(xdut.xc.xv.xs.com)")}
 
 
-def environment():
-    try:
-        return Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        raise SystemExit(f"tc: {error.args[0]} is not set; run this bench through signoff")
-
-
-class Bench:
-    def __init__(self, single):
-        self.folder, header, self.netlist = environment()
-        # Drop the corner's own temperature, since every run sets its own.
-        self.header = re.sub(r"(?im)^\.temp\b.*$", "", header.read_text())
-        self.single = SINGLE if single else ""
-        self.bias_nodes, self.bias = BIAS[single]
-        if single:
-            text, count = re.subn(r"(?im)^(\.subckt|\.ends)\s+varactor\b", r"\1 varactor_compensated", self.netlist.read_text())
-            if count != 2:
-                raise SystemExit(f"tc: found {count} lines of the varactor's definition in {self.netlist}, not 2")
-            self.netlist = self.folder / "cells_single.spice"
-            self.netlist.write_text(text)
-        self.runs = 0
-        self.known = {}
-
-    def frequencies(self, settings):
-        """Settled frequencies in Hz of (code, VT, temperature) settings, simulated in parallel."""
-        keys = [(code, round(tune, 6), temperature) for code, tune, temperature in settings]
-        missing = [key for key in dict.fromkeys(keys) if key not in self.known]
-        names = {}
-        for key in missing:
-            self.runs += 1
-            names[key] = f"run{self.runs:02d}"
-        with ThreadPoolExecutor(JOBS) as pool:
-            results = pool.map(lambda key: self.simulate(*key, names[key]), missing)
-            for key, value in zip(missing, results):
-                self.known[key] = value
-        return [self.known[key] for key in keys]
-
-    def frequency(self, code, tune, temperature):
-        return self.frequencies([(code, tune, temperature)])[0]
-
-    def simulate(self, code, tune, temperature, name):
-        deck = DECK.format(header=self.header, temperature=temperature, netlist=self.netlist, tune=f"{tune:.6f}",
-                           bit0=code % 2, bit1=code // 2, single=self.single, name=name,
-                           bias_nodes=self.bias_nodes, bias=self.bias)
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", result.stdout + result.stderr):
-            raise vco.MeasureError(f"ngspice failed on {name} (code {code}, VT {tune:.4f} V, {temperature} C); see {name}.log")
-        try:
-            value = settled_frequency(vco.load(self.folder / f"{name}.dat"))
-        except vco.MeasureError as error:
-            raise vco.MeasureError(f"{name} (code {code}, VT {tune:.4f} V, {temperature} C): {error}") from error
-        print(f"{name}: code {code}, VT {tune:.4f} V, {temperature:g} C: {value / 1e9:.6f} GHz", file=sys.stderr)
-        return value
-
+class Bench(runs.PoweredRuns):
     def tc(self, code, tune):
         """Box TC and signed slope in ppm/C at one setting."""
         temperatures = [REFERENCE] + TEMPERATURES
@@ -119,13 +25,40 @@ class Bench:
         return vco.box_tc(temperatures, frequencies, REFERENCE)
 
 
+def survey(bench):
+    """Survey points of each code, taken outward from VT 0.6 V only as far as the choice needs.
+
+    Each code starts at the centre and its lower neighbour, then grows toward the end nearer
+    2.5 GHz until it brackets the target, runs out of points, or can only cross farther from
+    the centre than a crossing already found. On monotonic curves this picks what the whole
+    survey would, in about half the runs.
+    """
+    middle = SURVEY.index(CENTRE)
+    spans = {code: (middle - 1, middle) for code in range(4)}
+    curves = {code: [] for code in range(4)}
+    wanted = [(code, index) for code in range(4) for index in (middle, middle - 1)]
+    while wanted:
+        values = bench.frequencies([(code, SURVEY[index], REFERENCE) for code, index in wanted])
+        for (code, index), value in zip(wanted, values):
+            curves[code].append((SURVEY[index], value))
+            low, high = spans[code]
+            spans[code] = (min(low, index), max(high, index))
+        found = {code: vco.crossing(points, TARGET) for code, points in curves.items()}
+        nearest = min((abs(tune - CENTRE) for tune in found.values() if tune is not None), default=float("inf"))
+        wanted = []
+        for code, (low, high) in spans.items():
+            if found[code] is not None:
+                continue
+            f_low, f_high = dict(curves[code])[SURVEY[low]], dict(curves[code])[SURVEY[high]]
+            end, step = (low, -1) if abs(f_low - TARGET) < abs(f_high - TARGET) else (high, 1)
+            if 0 <= end + step < len(SURVEY) and abs(SURVEY[end] - CENTRE) < nearest:
+                wanted.append((code, end + step))
+    return curves
+
+
 def search(bench):
     """Code and VT of the 2.5 GHz setting nearest VT 0.6 V at 27 C, among the codes that reach it."""
-    survey = [(code, tune, REFERENCE) for code in range(4) for tune in SURVEY]
-    values = bench.frequencies(survey)
-    curves = {code: [] for code in range(4)}
-    for (code, tune, _), value in zip(survey, values):
-        curves[code].append((tune, value))
+    curves = survey(bench)
     code, tune = vco.choose_setting(curves, TARGET, CENTRE)
     print(f"survey picks code {code}, VT near {tune:.4f} V", file=sys.stderr)
 
@@ -151,7 +84,7 @@ def main():
     parser.add_argument("--single", action="store_true", help="use the single-PMOS comparison varactor")
     parser.add_argument("--window", action="store_true", help="TC of the nominal code at VT 0.35, 0.6 and 0.85 V")
     arguments = parser.parse_args()
-    bench = Bench(arguments.single)
+    bench = Bench("tc", arguments.single)
     try:
         if arguments.window:
             worst = 0.0

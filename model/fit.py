@@ -1,9 +1,10 @@
 """Fit of the Verilog-A model's coefficients from a table of transistor runs
 
 For band code k at tuning voltage x (V) and temperature T (C) the model's frequency is
-    f_k(x, T) = ak0 + ak1 x + ak2 x^2 + ak3 x^3 + (T - tref)(bk0 + bk1 x)
-and its differential output peak ampk. Each code's six coefficients come from one least-squares
-solve over that code's rows; the amplitude is the mean of the code's rows at tref.
+    f_k(x, T) = sum of aki x^i + (T - tref) sum of bki x^i, for i from 0 to 4,
+and its differential output peak ampk. Each code's ten coefficients come from one least-squares
+solve over that code's rows; the amplitude is the mean of the code's rows at tref, and the output
+level, supply current and reference resistance are means over every row at tref.
 """
 
 import csv
@@ -13,13 +14,15 @@ import re
 import numpy as np
 
 CODES = range(4)
-ORDER = 3            # of the polynomial in VT at tref
-SLOPE_ORDER = 1      # of the temperature slope in VT
+ORDER = 4            # of the polynomial in VT at tref
+SLOPE_ORDER = 4      # of the temperature slope in VT
 TREF = 27.0
 COLUMNS = ("code", "vt_v", "temp_c", "f_hz", "amp_v")
 # Ranges that a column of a Snavel table must keep; a swapped or misread column leaves them.
-RANGES = {"code": (0, 3), "vt_v": (-0.2, 1.5), "temp_c": (-60.0, 200.0), "f_hz": (1e9, 5e9), "amp_v": (1e-3, 3.0)}
-SCALARS = ("vcm", "isup", "riref")
+RANGES = {"code": (0, 3), "vt_v": (-0.2, 1.5), "temp_c": (-60.0, 200.0), "f_hz": (1e9, 5e9), "amp_v": (1e-3, 3.0),
+          "vcm_v": (0.0, 1.5), "isup_a": (1e-4, 0.1), "riref_ohm": (10.0, 1e6)}
+# Optional columns, averaged at tref into the card's scalars
+SCALARS = {"vcm": "vcm_v", "isup": "isup_a", "riref": "riref_ohm"}
 
 
 class FitError(Exception):
@@ -33,8 +36,9 @@ def read_table(path):
         missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
         if missing:
             raise FitError(f"{path}: missing column {', '.join(missing)}")
+        names = COLUMNS + tuple(column for column in SCALARS.values() if column in reader.fieldnames)
         try:
-            rows = [{name: float(row[name]) for name in COLUMNS} for row in reader]
+            rows = [{name: float(row[name]) for name in names} for row in reader]
         except (TypeError, ValueError) as error:
             raise FitError(f"{path}: a value that is not a number ({error})") from error
     check(rows)
@@ -45,7 +49,9 @@ def check(rows):
     if not rows:
         raise FitError("an empty table")
     for name, (low, high) in RANGES.items():
-        values = [row[name] for row in rows]
+        values = [row[name] for row in rows if name in row]
+        if name in COLUMNS and len(values) != len(rows) or 0 < len(values) < len(rows):
+            raise FitError(f"column {name} is missing from some rows")
         outside = [value for value in values if not (math.isfinite(value) and low <= value <= high)]
         if outside:
             raise FitError(f"column {name} holds {outside[0]:g}, outside {low:g} to {high:g}: a swapped or misread column")
@@ -84,6 +90,10 @@ def fit(rows, tref=TREF):
         for power in range(SLOPE_ORDER + 1):
             coefficients[f"b{code}{power}"] = float(solution[ORDER + 1 + power])
         coefficients[f"amp{code}"] = float(np.mean([row["amp_v"] for row in at_tref]))
+    at_tref = [row for row in rows if abs(row["temp_c"] - tref) < 1e-6]
+    for key, column in SCALARS.items():
+        if at_tref and column in at_tref[0]:
+            coefficients[key] = float(np.mean([row[column] for row in at_tref]))
     coefficients["tref"] = tref
     return coefficients
 
@@ -109,7 +119,8 @@ def read_card(path):
     text = open(path).read()
     found = dict(re.findall(r"^\+\s*(\w+)=(\S+)\s*$", text, re.M))
     needed = [f"a{code}{power}" for code in CODES for power in range(ORDER + 1)]
-    needed += [f"b{code}{power}" for code in CODES for power in range(SLOPE_ORDER + 1)] + ["tref"]
+    needed += [f"b{code}{power}" for code in CODES for power in range(SLOPE_ORDER + 1)]
+    needed += [f"amp{code}" for code in CODES] + list(SCALARS) + ["tref"]
     missing = [key for key in needed if key not in found]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)}")

@@ -1,0 +1,172 @@
+"""Verilog-A model fitted from the extracted core and checked against it"""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import runs
+from meas import vco
+from model import fit
+
+REFERENCE = fit.TREF
+OTHER_TEMPERATURE = 105.0
+FIT_TUNES = [0.1, 0.35, 0.6, 0.85, 1.1]
+CHECK_TUNES = [0.225, 0.475, 0.725, 0.975]
+MODEL_TUNES = [0.1, 0.225, 0.475, 0.55, 0.6, 0.65, 0.725, 0.975, 1.1]
+NOMINAL = (2, 0.6)
+SOURCE = Path("model/snavel_vco.va")
+CARDS = Path("build/model")
+
+DECK = """* Snavel model at the corner
+{header}
+.include {card}
+.include benches/divload.sp
+
+Vsup vdd 0 {{vdd}}
+Vload vddl 0 {{vdd}}
+Iref 0 iref 250u
+Rref iref 0 1meg
+Vtune tune 0 0.6
+Rtune tune vt 1k
+Vbit0 bit0 0 0
+Rbit0 bit0 b0 1k
+Vbit1 bit1 0 0
+Rbit1 bit1 b1 1k
+
+Ndut vdd 0 vt b0 b1 iref outp outn snavel_vco_fit
+Xload outp outn vddl 0 divload
+
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+save v(outp) v(outn) v(vt)
+let supply = @vsup[dc]
+foreach code 0 1 2 3
+  let bit0 = $code % 2
+  let bit1 = floor($code / 2)
+  alter vbit0 dc = bit0 * supply
+  alter vbit1 dc = bit1 * supply
+  foreach tune {tunes}
+    alter vtune dc = $tune
+    tran 1p 30n 0 3p
+    let vbuf = v(outp) - v(outn)
+    wrdata model_{{$code}}_{{$tune}}.dat vbuf v(vt)
+    destroy
+  end
+end
+.endc
+.end
+"""
+
+
+def compile_model(folder):
+    """Compile the Verilog-A source with OpenVAF into the run's folder."""
+    target = folder / "snavel_vco.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise vco.MeasureError(f"openvaf failed on {SOURCE}: {result.stdout}{result.stderr}")
+    print(f"compiled {SOURCE} into {target}", file=sys.stderr)
+    return target
+
+
+def transistor_table(bench, corner_temperature):
+    """Fit rows at 27 C and one other temperature, and check rows at the corner's temperature."""
+    other = corner_temperature if abs(corner_temperature - REFERENCE) > 1e-6 else OTHER_TEMPERATURE
+    fit_settings = [(code, tune, temperature) for temperature in (REFERENCE, other)
+                    for code in fit.CODES for tune in FIT_TUNES]
+    check_settings = [(code, tune, corner_temperature) for code in fit.CODES for tune in CHECK_TUNES]
+    results = bench.results(fit_settings + check_settings)
+    rows = []
+    for (code, tune, temperature), figures in zip(fit_settings + check_settings, results):
+        rows.append({"code": code, "vt_v": tune, "temp_c": temperature, "f_hz": figures["f_hz"],
+                     "amp_v": figures["amp_v"], "vcm_v": figures["vcm_v"], "isup_a": figures["isup_a"],
+                     "riref_ohm": figures["riref_ohm"]})
+    return rows[:len(fit_settings)], rows[len(fit_settings):]
+
+
+def write_table(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def model_runs(folder, header, card, osdi):
+    """Frequency and output peak of the compiled model at every code and MODEL_TUNES."""
+    deck = DECK.format(header=header, card=card, osdi=osdi, tunes=" ".join(str(tune) for tune in MODEL_TUNES))
+    path = folder / "model_runs.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "model_runs.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", result.stdout + result.stderr):
+        raise vco.MeasureError("ngspice failed on the model runs; see model_runs.log")
+    figures = {}
+    for code in fit.CODES:
+        for tune in MODEL_TUNES:
+            wave = vco.load(folder / f"model_{code}_{tune}.dat")
+            time, (start, stop) = wave["time"], runs.SETTLED_WINDOW
+            vco.steady(time, wave["v(vt)"], start, stop, oscillation=wave["vbuf"])
+            frequency = vco.frequency(time, wave["vbuf"], start, stop)
+            peak = float(vco.cycle_peaks(time, wave["vbuf"], start, stop).mean())
+            figures[code, tune] = (frequency, peak)
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    try:
+        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise SystemExit("model: SIGNOFF_TEMP is not set to a number; run this bench through signoff")
+    bench = runs.PoweredRuns("model")
+    try:
+        osdi = compile_model(folder)
+
+        # Fit the card from the transistors
+        fit_rows, check_rows = transistor_table(bench, corner_temperature)
+        write_table(fit_rows + check_rows, folder / "table.csv")
+        coefficients = fit.fit(fit_rows)
+        card = folder / "snavel_vco_fit.mod"
+        fit.write_card(coefficients, card, comment=f"Generated by benches/model.py from extracted core runs at {corner}")
+        CARDS.mkdir(parents=True, exist_ok=True)
+        shutil.copy(card, CARDS / f"{corner}.mod")
+        shutil.copy(folder / "table.csv", CARDS / f"table_{corner}.csv")
+
+        # Run the compiled model and compare it between the fitted points
+        model = model_runs(folder, bench.header + f".temp {corner_temperature}\n", card, osdi)
+    except (vco.MeasureError, fit.FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    errors = []
+    for row in check_rows:
+        frequency = model[row["code"], row["vt_v"]][0]
+        error = 100 * (frequency / row["f_hz"] - 1)
+        errors.append(abs(error))
+        print(f"code {row['code']}, VT {row['vt_v']} V, {row['temp_c']:g} C: transistors {row['f_hz'] / 1e9:.6f} GHz, "
+              f"model {frequency / 1e9:.6f} GHz, {error:+.3f} %", file=sys.stderr)
+    print(f"f_err_pct = {max(errors):.4f}")
+
+    # Figures of the model's own output
+    code, tune = NOMINAL
+    steps = [model[low, tune][0] - model[low + 1, tune][0] for low in fit.CODES[:-1] for tune in MODEL_TUNES]
+    kvco = (model[code, 0.65][0] - model[code, 0.55][0]) / 0.1
+    frequencies = [value[0] for value in model.values()]
+    print(f"f_nom_ghz = {model[NOMINAL][0] / 1e9:.6f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"f_low_ghz = {min(frequencies) / 1e9:.6f}")
+    print(f"f_high_ghz = {max(frequencies) / 1e9:.6f}")
+    print(f"code_step_min_mhz = {min(steps) / 1e6:.3f}")
+    for code in fit.CODES:
+        print(f"amp{code}_mv = {model[code, NOMINAL[1]][1] * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
