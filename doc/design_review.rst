@@ -14,7 +14,8 @@ figure of merit). The figures of rows up to F21 are from schematic simulations a
 corner: those of the DR and R rows from the project's benches (``signoff run
 signoff/snavel.toml`` or ``make crossings``), and those of the F rows from the design runs of the
 block concerned where no bench covers them. Rows F22 onwards were found on the extracted core,
-and their figures are from extracted runs. Where a row's fix names a figure, the circuit has
+and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
+benches. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
 .. list-table::
@@ -65,7 +66,10 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR7
      - The benches did not fit the CI time.
      - S
-     - Powered starts with 30 ns runs, seven VT points a code, and no shared results.
+     - Powered starts with 30 ns runs, five VT points a code in ``tuning``, and no shared
+       results. ``tc`` surveys each code outward from VT 0.6 V only as far as its choice needs
+       (16 runs at tt, against 29 for the whole survey, same setting and TC). The ``model`` bench
+       fits from 40 runs a corner and checks 16, and its planted fault's row runs at tt alone.
      - the CI run time
    * - DR8
      - A closed-loop .noise reads the noise factor wrong.
@@ -346,3 +350,29 @@ since been drawn; the datasheet gives the extracted figures.
      - S
      - Planted as ``tests/faults/pair_drain_via.patch``.
      - the fault entry in ``signoff/pair.toml`` (LVS)
+   * - F26
+     - A cubic in VT through four points a code bends away from the tuning curve between them,
+       by up to 0.276 % at ss_hot on a 21-point grid, where the curve's knee near VT 0.9 V is
+       sharpest, leaving less than half of the model row's 0.5 %.
+     - M
+     - A quartic through five points at each of two temperatures: 0.212 % at worst over the
+       four corners (``doc/notes/model_fit.rst``).
+     - ``model`` at every corner
+   * - F27
+     - Band bits crossed where the top level wires the bank leave every transistor row met (the
+       bands still cover 2.3 to 2.7 GHz and the nominal code still oscillates), but code 1 then
+       sits below code 2 and a band search walks the wrong way.
+     - S
+     - Planted as ``tests/faults/bank_bits.patch``. The own row ``band_order`` judges the fitted
+       model's smallest fall from one code to the next at the same VT, so the slip reaches a row
+       through the model, which shows that the model is fitted from the circuit.
+     - ``band_order`` and its fault entry in ``signoff/snavel.toml``
+   * - F28
+     - A temperature step taken from ``$temperature`` without the kelvin offset moves the model's
+       frequency by thousands of ppm while the model row, whose card is refitted at each
+       corner, cannot see a slip in the equation itself.
+     - S
+     - ``make check-model`` runs the compiled model from the typical card at every code, three VT
+       and three temperatures and compares it with the fit's own equation. Planted as
+       ``tests/faults/model_kelvin_step.patch``.
+     - ``make check-model`` and its fault entry in ``signoff/snavel.toml``
