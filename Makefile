@@ -13,7 +13,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 .PHONY: test unit signoff layout extract sim model check-model cv mc crossings supply plots layout-plots clean
 
 # Run the measurement tests and the whole sign-off
-test: unit extract
+test: unit check-model extract
 	@echo "---- open items (signoff/pending) ----"
 	@cat signoff/pending
 	$(MAKE) signoff

@@ -31,7 +31,11 @@ class FitError(Exception):
 
 def read_table(path):
     """Rows of a CSV table with the named columns, checked against their ranges."""
-    with open(path, newline="") as handle:
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise FitError(f"{path}: {error.strerror}") from error
+    with handle:
         reader = csv.DictReader(handle)
         missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
         if missing:

@@ -50,9 +50,10 @@ capacitors bcs or wcs). The worst figure over those corners is given with its co
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
-| Model frequency against transistors | at most 0.5 % | not built yet | |
+| Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.212 % | ff_cold |
 | Tuning monotonic (project's own row) | every step falls | 3.07 MHz smallest fall | ff_cold |
 | TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 16.5 ppm/C | tt |
+| Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 92.2 MHz | tt |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
 LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
@@ -88,6 +89,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 |---|---|
 | `signoff` | the project's sign-off command: runs every bench at every corner, checks the drawn cells and judges the rows |
 | ngspice 45 | every simulation, with the kit's OSDI models |
+| OpenVAF | compiles the Verilog-A model (`model/snavel_vco.va`) for ngspice |
 | KLayout | draws the core with the kit's PCells (`make layout`), and runs the kit's DRC under `signoff` |
 | Magic and Netgen | extraction and LVS under `signoff` |
 | Python 3 with numpy | the measurement routine in `meas/` and the command benches |
@@ -98,14 +100,20 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 extracts each with Magic (capacitance only) and merges its fingers into multi-finger devices for
 the whole-VCO benches. `make sim` simulates the whole VCO at the typical corner and prints its
 frequency (`f_ghz`), the buffer's smallest differential peak (`vbuf_mv`) and the tank's
-(`vtank_mv`), the start-up time and the supply power. `make test` runs the routine's tests,
-extracts the core, prints the open items and then runs, all at once, `signoff run` on each drawn
+(`vtank_mv`), the start-up time and the supply power. `make test` runs the routine's and the
+model fit's tests and `make check-model`, extracts the core, prints the open items and then runs, all at once, `signoff run` on each drawn
 cell's configuration (DRC, LVS, extraction and one row of the block alone), on
 `signoff/crossings.toml` (the project's own rows at the passive crossings) and on
 `signoff/snavel.toml` (every row of the specification on the extracted core), and the
 mismatch row's 30 samples on the schematic. The last line is the verdict of the specification's
 configuration, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`.
+
+The Verilog-A model `model/snavel_vco.va` is fitted by the `model` bench from extracted core
+runs at each corner. `make model` runs that bench at tt, keeps its card as
+`tests/cases/model_tt.mod` and plots the model against the transistors. `make check-model`
+compiles the model with OpenVAF and checks it against its own equation at every code, three VT
+and three temperatures. The datasheet's section on the model says how you load it in ngspice.
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
 samples of the start-up bench at ss_hot on the schematic, `make crossings` runs every bench that
@@ -120,9 +128,10 @@ and `make layout-plots` the pictures of the drawn cells.
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, and `vco` (with `vco_core`) |
-| `benches/` | ngspice decks (the drawn blocks' `pair_gm`, `tail_iout`, `bank_q` and `varactor_q` among them), the `tc` command bench (with `tc_single` and `tc_window`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
+| `benches/` | ngspice decks (the drawn blocks' `pair_gm`, `tail_iout`, `bank_q` and `varactor_q` among them), the `tc` command bench (with `tc_single` and `tc_window`), the `model` command bench (`model_fit.py`), their shared powered runs (`runs.py`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
 | `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) |
-| `tests/` | the routine's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a cross-coupling slip and a missing via in the pair's layout) |
+| `model/` | the Verilog-A model and its least-squares fit (`fit.py`) |
+| `tests/` | the routine's and the fit's tests, `check_model.py` (`make check-model`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a cross-coupling slip in the pair, crossed band bits at the bank, a missing via in the pair's layout, and a temperature step in kelvin in the model) |
 | `layout/` | `core.py`, which draws the four cells, `merge.py`, which merges the extracted fingers, and `plot.py` for the cell pictures |
 | `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings, one configuration for each drawn cell, and `pending` |
 | `doc/` | the datasheet, the design review, design notes and plots |
