@@ -98,14 +98,16 @@ def main():
             print(f"tc_ppm = {worst:.3f}")
             return 0
         code, tune = search(bench)
-        reference = bench.frequency(code, tune, REFERENCE)
         box, slope = bench.tc(code, tune)
+        temperatures = sorted([REFERENCE] + TEMPERATURES)
+        curve = bench.frequencies([(code, tune, temperature) for temperature in temperatures])
     except vco.MeasureError as error:
         print(f"tc: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
     print(f"vt_v = {tune:.4f}")
-    print(f"f27_ghz = {reference / 1e9:.6f}")
+    for temperature, frequency in zip(temperatures, curve):
+        print(f"f{temperature:g}_ghz = {frequency / 1e9:.6f}")
     print(f"slope_ppm = {slope:.3f}")
     print(f"tc_ppm = {box:.3f}")
     return 0

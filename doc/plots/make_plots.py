@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet plots from a sign-off run"""
 # This script generates doc/plots/tuning.png and doc/plots/tc.png from the run folders that
-# `signoff run signoff/snavel.toml` leaves in build/signoff/snavel/spec. It needs numpy and matplotlib.
+# `signoff run signoff/snavel.toml` leaves in build/signoff/snavel/spec, and doc/plots/tc_corners.png
+# from the curves that `make tc-corners` records in doc/tc_corners.txt. It needs numpy and matplotlib.
 
 import re
 import sys
@@ -23,6 +24,8 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 STYLES = {"tt": "-", "ss_hot": "--", "ss_cold": "-.", "ff_cold": ":"}
 COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 RUN_LINE = re.compile(r"run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: ([\d.]+) GHz")
+CURVE_LINE = re.compile(r"^curve (\w+) (\w+) vdd=[\d.]+: (.*)$", re.M)
+TC_CORNERS = ROOT / "doc" / "tc_corners.txt"
 
 
 def tuning_curves(corner):
@@ -81,6 +84,37 @@ def plot_tc():
     print(f"wrote {PLOTS / 'tc.png'}")
 
 
+def plot_tc_corners():
+    curves = CURVE_LINE.findall(TC_CORNERS.read_text())
+    if not curves:
+        raise SystemExit(f"make_plots: {TC_CORNERS} holds no curve")
+    figure, panes = plt.subplots(1, 2, figsize=(7.2, 3.6))
+    titles = {"tc": "compensated tank (tc)", "tc_single": "single PMOS varactor (tc_single)"}
+    for bench, corner, text in curves:
+        figures = dict(item.split("=") for item in text.split(", "))
+        points = sorted((int(name[1:-4]), float(value)) for name, value in figures.items() if re.fullmatch(r"f\d+_ghz", name))
+        temperatures, frequencies = zip(*points)
+        reference = dict(points)[27]
+        shift = [(frequency / reference - 1) * 1e6 for frequency in frequencies]
+        axes = panes[0 if bench == "tc" else 1]
+        axes.plot(temperatures, shift, STYLES.get(corner, "-"), color=COLOURS[CORNERS.index(corner)], marker=".", lw=1,
+                  label=f"{corner}: {float(figures['tc_ppm']):.1f} ppm/C")
+        axes.set_title(titles[bench], fontsize=9)
+    for axes in panes:
+        axes.set_xlabel("temperature (C)")
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7)
+    panes[0].set_ylabel("frequency shift from 27 C (ppm)")
+    figure.suptitle("TC curves at 1.2 V, extracted core, make tc-corners", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tc_corners.png", dpi=64)
+    print(f"wrote {PLOTS / 'tc_corners.png'}")
+
+
 if __name__ == "__main__":
-    plot_tuning()
-    plot_tc()
+    if "--tc-corners" in sys.argv[1:]:
+        plot_tc_corners()
+    else:
+        plot_tuning()
+        plot_tc()
+        plot_tc_corners()
