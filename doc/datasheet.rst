@@ -29,7 +29,7 @@ Ports
      - 1.2 V (1.08 to 1.32 V) and ground
    * - VT
      - input
-     - tuning voltage, 0.1 to 1.1 V, draws no DC current; the frequency falls as VT rises
+     - tuning voltage, 0.1 to 1.1 V, with no DC current (the frequency falls as VT rises)
    * - B0, B1
      - input
      - band bits at logic levels (VDD or VSS), code = 2 B1 + B0
@@ -60,10 +60,11 @@ Tuning
 
 .. image:: plots/tuning.png
 
-The curves are from the ``tuning`` bench at the four corners (S, drawn by ``make plots``). VT
-runs from 0.1 to 1.1 V and draws no DC current. The tuning gain is negative, so the frequency
-falls as VT rises, and your phase detector or charge pump must be wired for that sign. The
-varactor's common node follows VT through 400 ohm, so the tuning port is wideband.
+The curves are from the ``tuning`` bench at the four corners (``signoff run signoff/snavel.toml``,
+extracted core, drawn by ``make plots``). VT runs from 0.1 to 1.1 V and draws no DC current. The
+tuning gain is negative, so the frequency falls as VT rises, and your phase detector or charge pump
+must be wired for that sign. The varactor's common node follows VT through 400 ohm, so the tuning
+port is wideband.
 
 Two bits select one of four overlapping bands. Code 2 is the nominal band, whose frequency at
 VT 0.6 V lies nearest 2.5 GHz at tt. The table gives each band at tt from the transistor runs of
