@@ -44,7 +44,7 @@ def plot_tuning(coefficients, rows, corner, path):
     tref = coefficients["tref"]
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
 
-    # model lines and transistor points at the reference temperature
+    # draw the model lines and the transistor points at tref
     for code in fit.CODES:
         model = [fit.frequency(coefficients, code, tune, tref) / 1e9 for tune in TUNES]
         axes.plot(TUNES, model, "-", color=COLOURS[code], lw=1, label=f"code {code} model")
@@ -55,7 +55,7 @@ def plot_tuning(coefficients, rows, corner, path):
                 tunes, frequencies = zip(*points)
                 axes.plot(tunes, frequencies, marker, color=COLOURS[code], ms=5, mfc="none")
 
-    # legend entries for the point kinds
+    # add legend entries for the point kinds
     axes.plot([], [], "o", color="k", mfc="none", label="transistors, fit point")
     axes.plot([], [], "x", color="k", label="transistors, check point")
     axes.set_xlabel("VT (V)")
@@ -73,7 +73,7 @@ def plot_temperature(coefficients, rows, corner, path):
     code, tune = NOMINAL
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
 
-    # model line and the transistor points of the nominal setting
+    # draw the model line and the nominal setting's transistor points
     model = [fit.frequency(coefficients, code, tune, temperature) / 1e9 for temperature in TEMPERATURES]
     axes.plot(TEMPERATURES, model, "-", color=COLOURS[code], lw=1, label="model")
     points = sorted((row["temp_c"], row["f_hz"] / 1e9) for row in rows
