@@ -89,8 +89,8 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR11
      - Near VT = VDD the B devices turn the tuning curve over.
      - S
-     - ``tuning`` samples every code at seven VT points, and the project's own row
-       ``tuning_monotonic`` fails on any falling step.
+     - ``tuning`` samples every code at five VT points (0.1, 0.35, 0.6, 0.85 and 1.1 V), and the
+       project's own row ``tuning_monotonic`` fails on any step that does not fall.
      - ``tuning``
    * - DR12
      - Bank plates at VDD/2 leave an on switch with little overdrive at 1.08 V.
@@ -111,7 +111,7 @@ since been drawn; the datasheet gives the extracted figures.
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
      - The varactor now sits at 12 % of VDD less VT, and the datasheet states the pushing
-       (-7.5 MHz/V at tt) and claims supply rejection for the amplitude only.
+       (-9.5 MHz/V at tt from DC runs) and claims supply rejection for the amplitude only.
      - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
      - The filter tau must count 1/gm of the diode and the mirror gates.
@@ -121,7 +121,7 @@ since been drawn; the datasheet gives the extracted figures.
    * - R1
      - Three VT points cannot see the tuning curve fold over between 0.6 and 1.1 V.
      - S
-     - As DR11: seven points a code at every corner, and the row ``tuning_monotonic``.
+     - As DR11: five points a code at every corner, and the row ``tuning_monotonic``.
      - ``tuning``
    * - R2
      - At the passive crossings (ss with cap bcs, ff with cap wcs) the oxide and cap_cmim shifts

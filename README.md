@@ -94,7 +94,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 | Magic and Netgen | extraction and LVS under `signoff` |
 | Python 3 with numpy | the measurement routine in `meas/` and the command benches |
 | pytest | the routine's tests |
-| matplotlib | only for `make cv` and `make plots` |
+| matplotlib | only for `make cv`, `make plots`, `make model` and `make tc-corners` |
 
 `make layout` draws the pair, varactor, bank and tail into `build/layout/`, and `make extract`
 extracts each with Magic (capacitance only) and merges its fingers into multi-finger devices for
