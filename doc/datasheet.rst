@@ -175,7 +175,8 @@ in its value tables, because the buffer has no layout.
        ``make test``)
      - schematic
    * - M
-     - ``signoff sim signoff/snavel.toml model --corner tt`` (``make model``)
+     - ``signoff sim signoff/snavel.toml model --corner CORNER`` at each corner (``make model``
+       at tt)
      - model against extracted
    * - TC
      - ``make tc-corners``, recorded in ``doc/tc_corners.txt``
@@ -301,9 +302,9 @@ cell is a corner at which the row is not judged.
    * - Model frequency error against the extracted core, % (``model``)
      - at most 0.5
      - 0.167
-     - to be filled from the final run
-     - to be filled from the final run
-     - to be filled from the final run
+     - 0.070
+     - 0.091
+     - 0.212
      - M
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
@@ -350,9 +351,9 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
    * - The model's smallest fall from one code to the next at the same VT, MHz (``band_order``)
      - at least 0
      - 92.2
-     -
-     -
-     -
+     - 102.4, not judged
+     - 100.7, not judged
+     - 83.8, not judged
      - M
 
 The figures of ``tuning_monotonic`` at tt, ss_hot and ss_cold were above 3.07 MHz in run S but
@@ -833,14 +834,17 @@ against 2.467 GHz from the transistors (S), a tuning gain of -199 MHz/V from VT 
      - 0.167
      - M
    * - ss_hot
-     - to be filled from the final run
-     - S
+     - 0.070 (code 1, VT 0.475 V, 105 C)
+     - M
    * - ss_cold
-     - to be filled from the final run
-     - S
+     - 0.091 (code 1, VT 0.975 V, 0 C)
+     - M
    * - ff_cold
-     - to be filled from the final run
-     - S
+     - 0.212 (code 1, VT 0.975 V, 0 C)
+     - M
+   * - ss_bcs, ff_wcs, ff_hot_low, ss_cold_high
+     - 0.068, 0.269, 0.264, 0.058
+     - X
 
 The model leaves out the following, and you must not rely on it for them:
 

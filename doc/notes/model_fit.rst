@@ -72,6 +72,9 @@ compiled card), the largest frequency error at VT 0.225, 0.475, 0.725 and 0.975 
      - 0 C
      - 0.212 % (code 1, VT 0.975 V)
 
+``make crossings`` (``doc/crossings.txt``) runs the same bench at the crossings of the ranges:
+0.068 % at ss_bcs, 0.269 % at ff_wcs, 0.264 % at ff_hot_low and 0.058 % at ss_cold_high.
+
 At most points the model reads high at VT 0.225 and 0.975 V and low at 0.475 V, the shape of a
 quartic's interpolation error. At tt the check runs at 27 C, so the fitted temperature slope is judged only
 at the other corners. The slope is linear in temperature between the two fitted temperatures, so

@@ -50,7 +50,7 @@ capacitors bcs or wcs). The worst figure over those corners is given with its co
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
-| Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.212 % | ff_cold |
+| Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.212 % (0.269 % at ff_wcs in `make crossings`) | ff_cold |
 | Tuning monotonic (project's own row) | every step falls | 3.07 MHz smallest fall | ff_cold |
 | TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 16.5 ppm/C | tt |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 92.2 MHz | tt |
