@@ -68,7 +68,7 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (11.5, 4.7 and 10.1 ppm/C) but not
 at the ff_wcs crossing (32.1 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
 corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and no tracking bias
-gives 105.8 ppm/C at tt. Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. Every open item, with its reason, is in
+gives 105.8 ppm/C at tt (96.5 and 109.1 ppm/C at ss_hot and ff_cold from `make tc-corners`). Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. Every open item, with its reason, is in
 `signoff/pending`, and `make test` prints it.
 
 ## Ports
