@@ -14,7 +14,7 @@ foreach code 0 1 2 3
   let bit1 = floor($code / 2)
   alter vbit0 dc = bit0 * supply
   alter vbit1 dc = bit1 * supply
-  foreach tune 0.1 0.35 0.6 0.85 1.1
+  foreach tune 0.1 0.2 0.3 0.45 0.6 0.75 0.9 1.1
     alter vtune dc = $tune
     tran 1p 30n 0 3p
     let vtank = v(xdut.tp) - v(xdut.tn)

@@ -6,17 +6,16 @@
 * swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing. The width
 * centres the bands on the extracted core, where the post-layout card gives less oxide
 * capacitance for each um than the schematic's.
-XFP P FG P P sg13_lv_pmos w=680u l=0.2u ng=272
-XFN N FG N N sg13_lv_pmos w=680u l=0.2u ng=272
+XFP P FG P P sg13_lv_pmos w=720u l=0.2u ng=288
+XFN N FG N N sg13_lv_pmos w=720u l=0.2u ng=288
 
-* fixed part gate bias, 0.38 V at 1.2 V, rising about 0.9 mV/K
-* The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls about
-* 310 ppm/K and carries the coil's share of the compensation. The top leg mixes rhigh and rppd
-* so it moves by 14 % at the resistor corners, as the rsil leg does, and the gate's level and
-* slope hold there (0.382 V and 0.90 to 0.93 mV/K at typ, bcs and wcs). 200 uA keeps the gate
-* node's time constant near 5 ns.
+* fixed part gate bias, about 0.4 V at 1.2 V, rising about 1.4 mV/K
+* The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls with
+* heat and carries the coil's share of the compensation. The top leg is all rhigh, whose
+* -2300 ppm/K against rsil gives the steepest slope that kit resistors allow at this level.
+* 200 uA keeps the gate node's time constant near 5 ns.
 XRT VDD FT VSS rhigh w=2u l=1.6u b=0
-XRU FT FG VSS rppd w=1u l=11.2u b=0
+XRU FT FG VSS rhigh w=1u l=2.15u b=0
 * The rsil leg is drawn folded, as 11 equal pieces in series (143 um in all).
 XRB1 FG FB1 VSS rsil w=0.5u l=13u b=0
 XRB2 FB1 FB2 VSS rsil w=0.5u l=13u b=0

@@ -11,12 +11,14 @@ XCCP2 QP P cap_cmim w=57.8u l=62.5u
 XCCN1 QN N cap_cmim w=57.8u l=62.5u
 XCCN2 QN N cap_cmim w=57.8u l=62.5u
 
-* B devices, gate on the common node and well on the coupled node
+* B devices, gate on the common node, well on the coupled node and strips on VSS
 * Their accumulation edge tunes most of each band, from VT 0.5 to 1.1 V. Drawn, the kit's
 * post-layout card takes 23 % of an 0.2 um device's span away, so the width is 1.3 times the
-* schematic design's 1000 um.
-XBP QP COM QP QP sg13_lv_pmos w=1300u l=0.2u ng=520
-XBN QN COM QN QN sg13_lv_pmos w=1300u l=0.2u ng=520
+* schematic design's 1000 um. The strips sit on VSS, below the gate at every VT, so no channel
+* can form: with them on the well, the swing drew an inversion layer at the bottom of VT, whose
+* capacitance fell as VT rose and folded the bands at ff, 1.08 V and 105 C.
+XBP VSS COM VSS QP sg13_lv_pmos w=1300u l=0.2u ng=520
+XBN VSS COM VSS QN sg13_lv_pmos w=1300u l=0.2u ng=520
 
 * A devices, gate on the coupled node and well on the common node
 * Their inversion edge adds the steep middle of each band, near VT 0.5 V. At 0.16 um the
@@ -28,11 +30,12 @@ XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 * About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
 XRC VT COM VSS rppd w=2u l=3u b=0
 
-* tracking bias, about 0.15 V rising 0.75 mV/K
+* tracking bias, about 0.16 V rising 0.8 mV/K
 * Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so
 * the coupled node rises against the common node by as much. rhigh (-2300 ppm/K) over rsil
-* (+3100 ppm/K) gives that slope at 12 % of VDD, 100 uA.
-XRT VDD VQ VSS rhigh w=1u l=7.6u b=0
+* (+3100 ppm/K) gives that slope at 13.5 % of VDD, about 100 uA. The level sits a little high
+* for the edges' drift alone, because the tank's frequency falls faster above 79 C at ff.
+XRT VDD VQ VSS rhigh w=1u l=6.65u b=0
 XRB VQ VSS VSS rsil w=1u l=230u b=0
 XCQ VQ VSS cap_cmim w=20u l=20u
 
@@ -66,7 +69,7 @@ XICN PC CS VSS VSS sg13_lv_nmos w=4u l=0.13u
 * falls, and the oscillation restarts from a known seed.
 XDP QP DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XDN QN DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XRRT VDD VR VSS rhigh w=20u l=3.9u b=0
+XRRT VDD VR VSS rhigh w=20u l=3.4u b=0
 XRRB VR VF VSS rsil w=4u l=20u b=0
 XMRF VF PC VSS VSS sg13_lv_nmos w=400u l=0.13u ng=80
 XSP QP PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16

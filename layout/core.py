@@ -7,6 +7,7 @@ It writes build/layout/CELL.gds for each cell. The drawing rules used below are 
 """
 
 import os
+import sys
 import klayout.db as db
 
 OUT = "build/layout"
@@ -541,7 +542,7 @@ def spaced_stack(d, x1, y1, x2, y2, low, high):
 
 # bank floor plan (um); the P half is drawn at x < 0 and the N half mirrors it
 BANK = {
-    "fixed_u": 14.6, "fixed_y": 7.0, "fixed_rows": 8, "fixed_fingers": 34, "fg_u": 12.8,
+    "fixed_u": 14.6, "fixed_y": 7.0, "fixed_rows": 8, "fixed_fingers": 36, "fg_u": 12.8,
     "cap_u": 13.2, "cap1_y": 34.5, "cap0_y": 61.2,
     "gate_u": 7.6, "bit0_u": 8.6, "bit1_u": 9.6, "vdd_x": 6.6, "ptap_u": 10.6,
     "switch_y": 38.0, "switch_pitch": 3.9, "damp_y": 73.0, "strap_y": 79.6,
@@ -589,7 +590,7 @@ def bank_fixed(h):
     h.rect("pSD", ua - 0.18, y0 - 0.3, ua + width + 0.18, top - 0.54)
     h.pcell("ntap1", tap_u, y0 - 0.84, w="1u", l=f"{6.5 * pairs + 0.84:.4g}u")
 
-    # A row of 34 fingers is too wide for one tap (LU.a, 20 um), so the inner side is tied as well,
+    # A row of 36 fingers is too wide for one tap (LU.a, 20 um), so the inner side is tied as well,
     # in pieces that clear the gate crossings by the nBuLay space (NBL.b).
     inner_u = ua - 1.8
     edges = [y0 - 0.84] + [y0 + 6.5 * p + 2.68 + (0.3 if e else 0.0) for p in range(pairs) for e in (0, 1)] + [top]
@@ -685,7 +686,7 @@ def draw_bank(d):
     d.rect("Via3", -b["gate_u"] - 0.095, track["B1"] - 0.095, -b["gate_u"] + 0.095, track["B1"] + 0.095)
     d.rect("Via3", b["gate_u"] - 0.095, track["B0"] - 0.095, b["gate_u"] + 0.095, track["B0"] + 0.095)
 
-    # fold the FG divider: rsil in 11 series pieces, then rppd and rhigh
+    # fold the FG divider: rsil in 11 series pieces, then two rhigh
     pieces = 11
     for i in range(pieces):
         x = 5.4 - 1.2 * i
@@ -696,9 +697,10 @@ def draw_bank(d):
             d.rect("Metal1", x - 1.2 + 0.02, 15.17, x + 0.48, 15.43)
     d.rect("Metal1", 5.42, 12.0, 5.88, 15.43)
     fg_x = 5.4 - 1.2 * (pieces - 1)
-    d.pcell("rppd", 5.6, 30.6, rotate=1, w="1u", l="11.2u", b="0")
+    d.pcell("rhigh", 5.6, 30.6, rotate=1, w="1u", l="2.15u", b="0")
     d.rect("Metal1", fg_x + 0.02, 28.57, -5.73, 29.66)
     d.rect("Metal1", -6.03, 29.0, -5.73, 31.58)
+    d.rect("Metal1", -6.03, 30.9, 3.3, 31.3)
     pad_stack(d, -6.15, 29.33, "Metal1", "Metal2")
     d.pcell("rhigh", 5.6, 32.8, w="2u", l="1.6u", b="0")
     d.rect("Metal1", 5.73, 31.5, 6.03, 32.65)
@@ -773,6 +775,8 @@ def draw_bank(d):
 PAD = 0.30        # square landing of a via on every metal up to Metal3
 STUB = 0.30       # Metal3 riser width
 ROW_GAP = 2.2     # from one capacitor row to the next, over the tap and the gate bar
+TAP_APART = 0.6   # extra row gap where the tap stands apart from the strips
+CHANNEL_STRAPS = (2, 7, 12, 17)   # channel straps sit after these body and gate straps
 
 
 def mirror_x(s, m1, m2):
@@ -890,34 +894,51 @@ def finger_row(d, kind, wf, l, nf, x, y, tied=False, tap=None, flip=False, gate_
     return pads
 
 
-def mos_capacitor(d, risers, s, m0, y0, wf, l, nf, rows, straps, body, gate, body_up):
-    """A PMOS capacitor on the side s, rows of nf fingers from |x| = m0, all strips and the well on body.
-    Metal3 straps cross every row, alternately on the body and the gate bars, and rise to the tracks."""
+def mos_capacitor(d, risers, s, m0, y0, wf, l, nf, rows, straps, body, gate, body_up, channel=None):
+    """A PMOS capacitor on the side s, rows of nf fingers from |x| = m0, the well on body and every
+    strip on body too, or on channel when given. Metal3 straps cross every row, alternately on the body
+    and the gate bars, with the channel's straps set between them, and rise to the tracks."""
     width = 0.30 + nf * (l + 0.38)
     x = m0 if s > 0 else -(m0 + width)
-    pitch = wf + ROW_GAP
-    gate_bars, body_bars = [], []
+    pitch = wf + ROW_GAP + (TAP_APART if channel else 0.0)
+    gate_bars, body_bars, channel_bars = [], [], []
     for row in range(rows):
         y = y0 + pitch * row
-        pads = finger_row(d, "pmos", wf, l, nf, x, y, tied=True, tap="merge", gate_end=False)
+        pads = finger_row(d, "pmos", wf, l, nf, x, y, tied=True, tap="apart" if channel else "merge",
+                          gate_end=False)
         g = pads["g_bar"]
         d.vias("Via1", g[0] + 0.08, g[1] + 0.015, g[2] - 0.08, g[3] - 0.015)
         d.rect("Metal2", *g)
         gate_bars.append((g[1] + g[3]) / 2)
-        d.vias("Via1", x + 0.2, y - 1.32, x + width - 0.2, y - 0.36)
-        d.rect("Metal2", x + 0.1, y - 1.38, x + width - 0.1, y - 0.30)
-        body_bars.append(y - 0.84)
-    d.rect("NWell", x - 0.31, y0 - 1.62, x + width + 0.31, y0 + pitch * (rows - 1) + wf + 0.31)
+        if channel:
+            # strips on their own bar, the tap 0.4 um below it
+            d.vias("Via1", x + 0.2, y - 0.535, x + width - 0.2, y - 0.345)
+            d.rect("Metal2", x + 0.1, y - 0.58, x + width - 0.1, y - 0.30)
+            channel_bars.append(y - 0.44)
+            d.vias("Via1", x + 0.2, y - 1.82, x + width - 0.2, y - 1.14)
+            d.rect("Metal2", x + 0.1, y - 1.88, x + width - 0.1, y - 1.08)
+            body_bars.append(y - 1.48)
+        else:
+            d.vias("Via1", x + 0.2, y - 1.32, x + width - 0.2, y - 0.36)
+            d.rect("Metal2", x + 0.1, y - 1.38, x + width - 0.1, y - 0.30)
+            body_bars.append(y - 0.84)
+    well_bottom = y0 - (2.29 if channel else 1.62)
+    d.rect("NWell", x - 0.31, well_bottom, x + width + 0.31, y0 + pitch * (rows - 1) + wf + 0.31)
 
     # odd strap count keeps the two sides exact mirrors
+    step = width / straps
     for i in range(straps):
-        sx = x + width * (i + 0.5) / straps
+        sx = x + step * (i + 0.5)
         if i % 2 == 0:
             far = min(body_bars) if body_up else max(body_bars)
             risers.riser(body, sx, far, width=0.40, vias=body_bars)
         else:
             far = max(gate_bars) if body_up else min(gate_bars)
             risers.riser(gate, sx, far, width=0.40, vias=gate_bars)
+    if channel:
+        for i in CHANNEL_STRAPS:
+            risers.riser(channel, x + step * (i + 1.0), max(channel_bars), width=0.40, vias=channel_bars)
+    return y0 + pitch * (rows - 1) + wf
 
 
 def resistor(d, risers, kind, w, l, pieces, x, ytop, first, second, pitch=None):
@@ -1007,7 +1028,7 @@ def draw_varactor(d):
     # capacitor rows, then the coupled node's track and the coupling caps over them
     y0, rows = 2.5, 5
     pitch = 2.5 + ROW_GAP
-    yqp = y0 + rows * pitch + 0.2
+    yqp = y0 + rows * (pitch + TAP_APART) + 0.2
     ymim = yqp + 1.7
 
     # coupling caps, two a side, bottom plate on the tank
@@ -1033,7 +1054,7 @@ def draw_varactor(d):
         d.label(tank, "Metal5", lo, ymim + cl - 0.4, hi, ymim + cl + 0.6)
 
         # B devices under the outer cap, A devices at the axis
-        mos_capacitor(d, risers, s, 59.4, y0, 2.5, 0.2, 104, rows, 21, q, "COM", body_up=True)
+        mos_capacitor(d, risers, s, 59.4, y0, 2.5, 0.2, 104, rows, 21, q, "COM", body_up=True, channel="VSS")
         mos_capacitor(d, risers, s, 1.0, y0, 2.5, 0.16, 24, rows, 5, "COM", q, body_up=False)
 
         # coupled node bias resistor, switch and dump in the gap band
@@ -1078,8 +1099,8 @@ def draw_varactor(d):
     risers.pad("VF", *xm["d"], metal="Metal2")
     risers.pad("VSS", *xm["s"])
     x = xm["x"][1] + 3.0
-    x = resistor(d, risers, "rhigh", 20.0, 3.9, 1, x, lower - 0.3, "VDD", "VR") + 3.0
-    x = resistor(d, risers, "rhigh", 1.0, 7.6, 1, x, lower - 0.3, "VDD", "VQ") + 3.0
+    x = resistor(d, risers, "rhigh", 20.0, 3.4, 1, x, lower - 0.3, "VDD", "VR") + 3.0
+    x = resistor(d, risers, "rhigh", 1.0, 6.65, 1, x, lower - 0.3, "VDD", "VQ") + 3.0
     x = resistor(d, risers, "rsil", 1.0, 23.0, 10, x, lower - 0.3, "VQ", "VSS", pitch=2.0) + 3.0
     x = mim(d, risers, x, lower, 20.0, 20.0, "VQ", "VSS") + 3.0
     x = resistor(d, risers, "rppd", 2.0, 3.0, 1, x, lower - 0.3, "VT", "COM") + 3.0
@@ -1112,4 +1133,9 @@ def main():
         print(f"{name}: {OUT}/{name}.gds")
 
 
-main()
+# klayout -r drops a SystemExit and returns 0, so report it and leave with a failing status
+try:
+    main()
+except SystemExit as error:
+    print(error, file=sys.stderr, flush=True)
+    os._exit(1)

@@ -6,7 +6,7 @@
 # devices, and each is a PSP instance evaluated at every time point. Fingers that share model,
 # gate, body, source-drain pair, length and finger width become one device with w the sum, ng
 # the count and as, ad, ps, pd the sums, which is how the kit's model reads a multi-finger
-# transistor. The wiring capacitors are copied unchanged. A device that matches
+# transistor, except that a MOS capacitor's diffusion is shared out over its net's fingers. The wiring capacitors are copied unchanged. A device that matches
 # exactly one schematic device by model and nets takes its name, so that benches can probe it.
 
 import re
@@ -66,6 +66,20 @@ def merge(lines):
         else:
             out.append(line)
 
+    # Magic may put the whole diffusion of a net on one finger anywhere in the cell. Where source and
+    # drain are one net (a MOS capacitor) the fingers are alike, so that net's area and perimeter are
+    # shared out by finger count: with the strips on VSS and the well on the coupled node, the
+    # junction is a real capacitor on each side and must not sit on one side only.
+    pooled = defaultdict(lambda: defaultdict(float))
+    for key, fingers in groups.items():
+        model, _, _, first, second, _, _ = key
+        if first != second:
+            continue
+        for _, values in fingers:
+            pooled[model, first]["fingers"] += 1
+            pooled[model, first]["a"] += number(values["as"]) + number(values["ad"])
+            pooled[model, first]["p"] += number(values["ps"]) + number(values["pd"])
+
     for index, key in enumerate(out):
         if isinstance(key, str):
             continue
@@ -79,6 +93,10 @@ def merge(lines):
             total["as"] += number(values["ad" if flip else "as"])
             total["pd"] += number(values["ps" if flip else "pd"])
             total["ps"] += number(values["pd" if flip else "ps"])
+        if first == second:
+            share = len(fingers) / pooled[model, first]["fingers"]
+            for side in ("a", "p"):
+                total[f"{side}d"] = total[f"{side}s"] = pooled[model, first][side] * share / 2
         extra = " ".join(f"{k}={v}" for k, v in fingers[0][1].items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))
         out[index] = (f"Xfing{index} {first} {gate} {second} {body} {model} w={number(width) * len(fingers) * 1e6:.6g}u l={length} "
                       f"ng={len(fingers)} ad={total['ad'] * 1e12:.6g}p as={total['as'] * 1e12:.6g}p "

@@ -13,8 +13,10 @@ from meas import spice, vco
 START_LEVEL = 0.2
 STARTUP_WINDOW = (50e-9, 70e-9)
 SETTLED_WINDOW = (20e-9, 30e-9)
-TUNING_POINTS = [0.1, 0.35, 0.6, 0.85, 1.1]
+TUNING_POINTS = [0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1]
 TUNING_SENSE = -1
+# VT that a charge pump on 1.08 V reaches
+PUMP_WINDOW = (0.2, 0.9)
 IREF = 250e-6
 OFFSET = 1e6
 
@@ -119,18 +121,24 @@ def tuning():
         raise vco.MeasureError(f"tuning runs do not match the bench's points: missing {sorted(expected - set(points))}, "
                                f"unexpected {sorted(set(points) - expected)}")
     codes = sorted({code for code, _ in points})
-    bands, steps = [], []
+    bands, windows, steps = [], [], []
     for code in codes:
         curve = [points[code, tune] for tune in TUNING_POINTS]
         print(f"code {code}: " + " ".join(f"{value / 1e9:.4f}" for value in curve) + " GHz", file=sys.stderr)
         bands.append(vco.worst(curve))
+        windows.append(vco.worst([points[code, tune] for tune in TUNING_POINTS if PUMP_WINDOW[0] <= tune <= PUMP_WINDOW[1]]))
         steps += [TUNING_SENSE * (later - earlier) for earlier, later in zip(curve[:-1], curve[1:])]
-    bands.sort()
-    overlaps = [lower[1] - upper[0] for lower, upper in zip(bands[:-1], bands[1:])]
-    print(f"f_low_ghz = {bands[0][0] / 1e9:.6f}")
-    print(f"f_high_ghz = {bands[-1][1] / 1e9:.6f}")
-    print(f"overlap_mhz = {vco.worst(overlaps)[0] / 1e6:.3f}")
+    print(f"f_low_ghz = {min(bands)[0] / 1e9:.6f}")
+    print(f"f_high_ghz = {max(bands)[1] / 1e9:.6f}")
+    print(f"overlap_mhz = {smallest_overlap(bands) / 1e6:.3f}")
+    print(f"overlap_pump_mhz = {smallest_overlap(windows) / 1e6:.3f}")
     print(f"fall_min_mhz = {vco.worst(steps)[0] / 1e6:.3f}")
+
+
+def smallest_overlap(bands):
+    """Smallest overlap of adjacent bands, each given as its (lowest, highest) frequency."""
+    bands = sorted(bands)
+    return vco.worst([lower[1] - upper[0] for lower, upper in zip(bands[:-1], bands[1:])])[0]
 
 
 def pn():
