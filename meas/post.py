@@ -14,6 +14,8 @@ START_LEVEL = 0.2
 STARTUP_WINDOW = (50e-9, 70e-9)
 SETTLED_WINDOW = (20e-9, 30e-9)
 TUNING_POINTS = [0.1, 0.35, 0.6, 0.85, 1.1]
+START_POINTS = [0.1, 1.1]
+SETTING_TOLERANCE = 5e-3
 TUNING_SENSE = -1
 IREF = 250e-6
 OFFSET = 1e6
@@ -78,6 +80,74 @@ def startup():
         print(f"no start-up time: {error}", file=sys.stderr)
     print(f"p_mw = {power * 1e3:.4f}")
     print(f"vtank_mv = {tank * 1e3:.2f}")
+
+
+def startup_settings():
+    runs = {}
+    for path in sorted(folder().glob("startup_*_*.dat")):
+        code, tune = path.stem.split("_")[1:]
+        runs[int(code), float(tune)] = path
+    expected = {(code, tune) for code in range(4) for tune in START_POINTS}
+    if set(runs) != expected:
+        raise vco.MeasureError(f"start-up runs do not match the bench's settings: missing {sorted(expected - set(runs))}, "
+                               f"unexpected {sorted(set(runs) - expected)}")
+
+    # judge every run before failing on any, so the log shows them all
+    peaks, starts, errors = {}, {}, []
+    for code, tune in sorted(expected):
+        label = f"code {code}, VT {tune} V"
+        try:
+            peaks[code, tune], starts[code, tune] = settled_start(vco.load(runs[code, tune]), code, tune)
+        except vco.MeasureError as error:
+            print(f"{label}: {error}", file=sys.stderr)
+            errors.append(label)
+            continue
+        started = starts[code, tune]
+        when = "never holds 200 mV" if started is None else f"holds 200 mV from {started * 1e9:.3f} ns"
+        print(f"{label}: smallest peak {peaks[code, tune] * 1e3:.2f} mV, {when}", file=sys.stderr)
+    if errors:
+        raise vco.MeasureError(f"no trustworthy start-up at {'; '.join(errors)}")
+
+    smallest, _ = vco.worst(list(peaks.values()))
+    weakest = min(peaks, key=peaks.get)
+    print(f"smallest peak at code {weakest[0]}, VT {weakest[1]} V", file=sys.stderr)
+    print(f"vbuf_min_mv = {smallest * 1e3:.2f}")
+    late = sorted(setting for setting, started in starts.items() if started is None)
+    if late:
+        raise vco.MeasureError("no start-up time, since the buffer never holds 200 mV at "
+                               + "; ".join(f"code {code}, VT {tune} V" for code, tune in late))
+    slowest = max(starts, key=starts.get)
+    print(f"latest start at code {slowest[0]}, VT {slowest[1]} V", file=sys.stderr)
+    print(f"t_start_max_ns = {starts[slowest] * 1e9:.3f}")
+
+
+def settled_start(wave, code, tune):
+    """Smallest buffer peak from 50 ns and start-up time of one run, or None for a run that never holds the level."""
+    time, (start, stop) = wave["time"], STARTUP_WINDOW
+    check_setting(wave, code, tune, start, stop)
+    if vco.flat(time, wave["vbuf"], start, stop):
+        print(f"code {code}, VT {tune} V: no oscillation, the output stays within 2 mV", file=sys.stderr)
+        return np.ptp(wave["vbuf"][vco.window(time, start, stop)]) / 2, None
+    settled_bias(wave, start, stop, wave["vbuf"])
+    smallest, _ = vco.worst(vco.cycle_peaks(time, wave["vbuf"], start, stop))
+    try:
+        return smallest, vco.startup_time(time, wave["vbuf"], START_LEVEL, stop)
+    except vco.MeasureError:
+        return smallest, None
+
+
+def check_setting(wave, code, tune, start, stop):
+    """Fail when a run's VT or bits are not those its name gives."""
+    for name in ("v(vt)", "v(b0)", "v(b1)"):
+        if name not in wave:
+            raise vco.MeasureError(f"the run did not save {name}")
+    time, level = wave["time"], supply() / 2
+    held = vco.average(time, wave["v(vt)"], start, stop)
+    if abs(held - tune) > SETTING_TOLERANCE:
+        raise vco.MeasureError(f"VT sits at {held:.4f} V, not {tune} V")
+    bits = [int(vco.average(time, wave[name], start, stop) > level) for name in ("v(b0)", "v(b1)")]
+    if bits[0] + 2 * bits[1] != code:
+        raise vco.MeasureError(f"the bits give code {bits[0] + 2 * bits[1]}")
 
 
 def swing():
@@ -261,7 +331,7 @@ def flicker_corner(frequency, density):
     return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
 
 
-BENCHES = {"startup": startup, "swing": swing, "tuning": tuning, "pn": pn}
+BENCHES = {"startup": startup, "startup_settings": startup_settings, "swing": swing, "tuning": tuning, "pn": pn}
 
 
 def main(argv):
