@@ -47,3 +47,37 @@ print("wrote truncated.dat")
 print("wrote text.dat")
 (FOLDER / "nan.dat").write_text("\n".join(text[:100] + ["5.0e-10 nan 0.6"] + text[101:200]) + "\n")
 print("wrote nan.dat")
+
+# Start-up runs at every setting, as the startup_settings bench writes them
+# A slow tone keeps the files small; the post's windows are fixed, so the runs span the full 70 ns.
+SETTINGS = FOLDER / "settings"
+SETTINGS.mkdir(exist_ok=True)
+SLOW = 0.6e9
+time = np.arange(0, 70e-9, 1 / SLOW / 20)
+HEADER = ["time", "vbuf", "v(vt)", "v(b0)", "v(b1)", "qcm"]
+
+
+def start(rise, final):
+    """Tone growing from 1 mV by e every rise seconds, capped at final volts."""
+    return np.minimum(1e-3 * np.exp(time / rise), final) * np.sin(2 * np.pi * SLOW * time)
+
+
+def setting(name, code, tune, wave):
+    bits = [np.full_like(time, 1.08 * bit) for bit in (code % 2, code // 2)]
+    write(f"settings/{name}", HEADER, [time, wave, np.full_like(time, tune), *bits, np.full_like(time, 0.13)])
+
+
+# Eight healthy runs: 300 mV holding 200 mV near 26 ns, but 220 mV at code 1 and 44 ns at code 3, VT 1.1 V
+for code in range(4):
+    for tune in (0.1, 1.1):
+        rise, final = 5e-9, 0.3
+        if (code, tune) == (1, 1.1):
+            final = 0.22
+        if (code, tune) == (3, 1.1):
+            rise = 8.3e-9
+        setting(f"startup_{code}_{tune}.dat", code, tune, start(rise, final))
+
+# Replacements for code 2, VT 0.1 V: dead, never reaching 200 mV, and holding 200 mV only from about 57 ns
+setting("dead.dat", 2, 0.1, 2e-4 * np.sin(2 * np.pi * SLOW * time))
+setting("weak.dat", 2, 0.1, start(5e-9, 0.15))
+setting("late.dat", 2, 0.1, start(10.8e-9, 0.25))
