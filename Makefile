@@ -76,7 +76,7 @@ mc:
 	  $(PYTHON) benches/mc_yield.py build/signoff/mc; } | tee doc/mc_ss_hot.txt
 
 # Run every bench that judges a row at the crossings of the ranges and record the results
-CROSSING_BENCHES = pair_gm tail_iout bank_q varactor_q tailtau startup swing tuning pn tc tc_window model
+CROSSING_BENCHES = pair_gm tail_iout bank_q varactor_q tailtau startup startup_settings swing tuning pn tc tc_window model
 crossings:
 	rm -rf build/signoff/crossings-log && mkdir -p build/signoff/crossings-log
 	for corner in $(CROSSINGS); do \
