@@ -190,6 +190,11 @@ in its value tables, because the buffer has no layout.
    * - X
      - ``make crossings``, recorded in ``doc/crossings.txt``
      - extracted
+   * - ST
+     - ``signoff sim signoff/snavel.toml startup_settings --corner CORNER --samples 0`` at tt,
+       ss_hot, ss_cold and ff_cold, and ``signoff sim benches/crossings.toml startup_settings
+       --corner CORNER --samples 0`` at the four crossings
+     - extracted
 
 Electrical characteristics
 --------------------------
@@ -355,9 +360,28 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
      - 100.7, not judged
      - 83.8, not judged
      - M
+   * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
+       at VT 0.1 and 1.1 V, mV (``startup_settings``)
+     - at least 200
+     - 276.0
+     - 220.3
+     - 312.9
+     - 289.7
+     - ST
+   * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
+       (``startup_settings_time``)
+     - at most 50
+     - 25.7
+     - 43.6
+     - 28.2
+     - 21.6
+     - ST
 
-Start-up time to 200 mV at the buffer, not a row, is 21.8,
-31.0, 24.9 and 18.3 ns at tt, ss_hot, ss_cold and ff_cold (S).
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 21.8,
+31.0, 24.9 and 18.3 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT
+the smallest peak is at code 1 with VT 1.1 V at every corner, and the latest start is at code 1 or
+code 3 with VT 1.1 V (ST). The design note "Start-up away from the nominal setting" gives each
+corner's settings.
 
 The rows of ``signoff/crossings.toml`` at the passive crossings (SC, with the same figures from
 X):
@@ -373,6 +397,15 @@ X):
      - at least 200
      - 421
      - 377
+   * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
+       (``crossing_startup_settings``, ST)
+     - at least 200
+     - 283.2
+     - 272.8
+   * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
+     - at most 50
+     - 23.1
+     - 28.5
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
      - 4.6 (code 2, VT 0.757 V)
@@ -591,6 +624,12 @@ from 255.2 to 262.7 mV (MC). The schematic is sized for the extracted core, so i
 6 % lower and with less amplitude than the drawn circuit (2.308 GHz at the nominal setting at
 ss_hot, MS). The row's 30 samples are also judged on the extracted core by run S (294 mV smallest).
 
+That record is from the nominal setting. ``make mc`` runs at code 1 with VT 1.1 V, the
+weakest setting of the ``startup_settings`` bench at ss_hot, unless you set ``MC_SETTING`` (for
+example ``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting), and a sample
+that gives no value counts as failing. The schematic starts late at VT 1.1 V at ss_hot, so that
+run is an open item (see the design note "Start-up away from the nominal setting").
+
 Crossings
 ---------
 
@@ -600,6 +639,10 @@ filter time constant, the pair's gm, the tail current and the varactor's Q hold 
 TC bench always runs at 1.2 V and sweeps its own temperature, so at the last two crossings it
 repeats the ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only,
 reads 34.2 to 40.9 at the crossings.
+
+Start-up over every code at VT 0.1 and 1.1 V (ST) holds at ss_bcs, ff_wcs and ss_cold_high, with
+smallest peaks of 283.2, 272.8 and 315.0 mV and latest starts of 23.1, 28.5 and 24.7 ns. At
+ff_hot_low code 1 with VT 1.1 V settles at 197.3 mV and never holds 200 mV, which is an open item.
 
 .. list-table:: Crossings (X)
    :header-rows: 1
@@ -864,5 +907,5 @@ Not characterised
 The buffer, the coil and the wires between the blocks are not drawn. The following were not
 run: the pushing by supply ripple above the coupled nodes' bias corner, the TC added by a
 reference current that drifts with temperature, the settling of the coupled nodes after a slow
-supply ramp, and start-up at codes and VT other than the nominal setting. The open items are
+supply ramp, and start-up at VT inside the range other than the nominal setting's 0.6 V. The open items are
 listed in ``signoff/pending``.

@@ -15,7 +15,8 @@ corner: those of the DR and R rows from the project's benches (``signoff run
 signoff/snavel.toml`` or ``make crossings``), and those of the F rows from the design runs of the
 block concerned where no bench covers them. Rows F22 onwards were found on the extracted core,
 and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
-benches. Where a row's fix names a figure, the circuit has
+benches. Row DR26 concerns start-up away from the nominal setting, and its figures are from
+extracted runs unless it names the schematic. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
 .. list-table::
@@ -376,3 +377,19 @@ since been drawn; the datasheet gives the extracted figures.
        and three temperatures and compares it with the fit's own equation. Planted as
        ``tests/faults/model_kelvin_step.patch``.
      - ``make check-model`` and its fault entry in ``signoff/snavel.toml``
+   * - DR26
+     - Start-up is judged at one setting, while a PLL powers up at whatever code and VT its state
+       holds. At ss_hot the buffer reaches 297 mV at the nominal setting but about 220 mV at code
+       1 with VT 1.1 V, and code 3 with VT 1.1 V first reaches 200 mV near 44 ns.
+     - S
+     - The own bench ``startup_settings`` starts the VCO from the supply step at every code with
+       VT 0.1 and 1.1 V. The own rows ``startup_settings`` (smallest buffer peak, at least
+       200 mV) and ``startup_settings_time`` (latest start, at most 50 ns) judge it at every
+       corner, as ``crossing_startup_settings`` and ``crossing_startup_settings_time`` do at the
+       crossings, and ``make mc`` runs at the bench's worst setting at ss_hot (code 1, VT 1.1 V).
+       At ss_hot the bench gives 220.3 mV and 43.6 ns (``signoff sim signoff/snavel.toml
+       startup_settings --corner ss_hot``). Code 1 with VT 1.1 V settles at 197.3 mV at
+       ff_hot_low, and the schematic starts late at VT 1.1 V at ss_hot. Both are open (design
+       note "Start-up away from the nominal setting").
+     - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
+       pending: ``crossing_start``, ``mc_setting``

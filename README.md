@@ -68,7 +68,7 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (11.5, 4.7 and 10.1 ppm/C) but not
 at the ff_wcs crossing (32.1 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
 corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and no tracking bias
-gives 105.8 ppm/C at tt (96.5 and 109.1 ppm/C at ss_hot and ff_cold from `make tc-corners`). Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. Every open item, with its reason, is in
+gives 105.8 ppm/C at tt (96.5 and 109.1 ppm/C at ss_hot and ff_cold from `make tc-corners`). Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. The own `startup_settings` bench (every code at VT 0.1 and 1.1 V, `signoff sim benches/crossings.toml startup_settings --corner ff_hot_low`, extracted core) finds code 1 with VT 1.1 V settling at 197.3 mV there, another open case. Every open item, with its reason, is in
 `signoff/pending`, and `make test` prints it.
 
 ## Ports
@@ -116,7 +116,8 @@ compiles the model with OpenVAF and checks it against its own equation at every 
 and three temperatures. The datasheet's section on the model says how you load it in ngspice.
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
-samples of the start-up bench at ss_hot on the schematic, `make crossings` runs every bench that
+samples of the start-up bench at ss_hot on the schematic at one setting (`MC_SETTING`, by default
+code 1 with VT 1.1 V, the weakest start of the `startup_settings` bench), `make crossings` runs every bench that
 judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
 devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
 at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the supply pushing at tt, `make cv`
