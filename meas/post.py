@@ -85,8 +85,11 @@ def startup():
 def startup_settings():
     runs = {}
     for path in sorted(folder().glob("startup_*_*.dat")):
-        code, tune = path.stem.split("_")[1:]
-        runs[int(code), float(tune)] = path
+        try:
+            code, tune = path.stem.split("_")[1:]
+            runs[int(code), float(tune)] = path
+        except ValueError as error:
+            raise vco.MeasureError(f"{path.name} is not a run of the bench") from error
     expected = {(code, tune) for code in range(4) for tune in START_POINTS}
     if set(runs) != expected:
         raise vco.MeasureError(f"start-up runs do not match the bench's settings: missing {sorted(expected - set(runs))}, "

@@ -120,3 +120,9 @@ def test_garbled_run_fails(runs, capsys):
     with pytest.raises(vco.MeasureError):
         post.startup_settings()
     assert "code 2, VT 0.1 V" in capsys.readouterr().err
+
+
+def test_stray_run_file_fails(runs):
+    shutil.copy(runs / NOMINAL, runs / "startup_2_0.1_old.dat")
+    with pytest.raises(vco.MeasureError, match="not a run of the bench"):
+        post.startup_settings()

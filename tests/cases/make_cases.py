@@ -49,7 +49,7 @@ print("wrote text.dat")
 print("wrote nan.dat")
 
 # Start-up runs at every setting, as the startup_settings bench writes them
-# A slow tone keeps the files small; the post's windows are fixed, so the runs span the full 70 ns.
+# A slow tone keeps the files small. The post's windows are fixed, so each run spans the full 70 ns.
 SETTINGS = FOLDER / "settings"
 SETTINGS.mkdir(exist_ok=True)
 SLOW = 0.6e9
