@@ -55,16 +55,17 @@ XH1P P1 B1 VDD VDD sg13_lv_pmos w=0.3u l=1u
 XH1N N1 B1 VDD VDD sg13_lv_pmos w=0.3u l=1u
 
 * damping of the two upper bands
-* With bit 1 off the PMOS joins the resistors across the tank, about 0.7 kohm in all. The
-* coil's Rp grows as f^2, so codes 0 and 1 would otherwise swing past 300 mV. The switch sits
+* With bit 1 off the PMOS joins the resistors across the tank, about 1.3 kohm in all. The
+* coil's Rp grows as f^2, so codes 0 and 1 would otherwise swing past 300 mV. The value keeps
+* code 1 at VT 1.1 V, the weakest setting, over 200 mV at the buffer at ss_hot. The switch sits
 * at the differential midpoint and sees only common mode. The nominal band is not damped.
-XRLP P LP VSS rppd w=2u l=2.4u b=0
+XRLP P LP VSS rppd w=2u l=4.8u b=0
 XSL LP B1 LN VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XRLN LN N VSS rppd w=2u l=2.4u b=0
+XRLN LN N VSS rppd w=2u l=4.8u b=0
 
 * damping of every band
-* About 4 kohm across the tank takes 10 % off the top of the nominal band's swing, which
-* otherwise reaches 300 mV at VT 1.1 V cold. It costs about 1 dB of phase noise.
-XRD P N VSS rppd w=1u l=15u b=0
+* About 6 kohm across the tank holds the nominal band's swing under 300 mV at VT 0.1 V cold.
+* It costs about 0.5 dB of phase noise.
+XRD P N VSS rppd w=0.66u l=15u b=0
 
 .ends bank

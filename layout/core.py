@@ -743,10 +743,10 @@ def draw_bank(d):
     d.rect("Metal2", dr[2], dr[1], 11.1, dr[3])
     d.rect("Metal2", 10.7, ys - 0.58, 11.1, dr[3])
     d.rect("Via1", 10.805, ys - 0.535, 10.995, ys - 0.345)
-    d.pcell("rppd", 7.5, b["strap_y"] + 0.5, rotate=1, w="1u", l="15u", b="0")
+    d.pcell("rppd", 7.5, b["strap_y"] + 0.5, rotate=1, w="0.66u", l="15u", b="0")
     for h in halves:
-        h.pcell("rppd", 9.9, ys - 0.15, w="2u", l="2.4u", b="0")
-        h.rect("Metal1", 9.94, ys + 2.35, 11.86, b["strap_y"] + 0.18)
+        h.pcell("rppd", 9.9, ys - 0.15, w="2u", l="4.8u", b="0")
+        h.rect("Metal1", 9.94, ys + 4.75, 11.86, b["strap_y"] + 0.18)
         h.rect("Metal1", 7.63, b["strap_y"] + 0.18, 11.9, b["strap_y"] + 1.82)
         h.stack(7.9, b["strap_y"] + 0.18, 9.54, b["strap_y"] + 1.82, "Metal1", "TopMetal1")
 
@@ -776,7 +776,7 @@ PAD = 0.30        # square landing of a via on every metal up to Metal3
 STUB = 0.30       # Metal3 riser width
 ROW_GAP = 2.2     # from one capacitor row to the next, over the tap and the gate bar
 TAP_APART = 0.6   # extra row gap where the tap stands apart from the strips
-CHANNEL_STRAPS = (2, 7, 12, 17)   # channel straps sit after these body and gate straps
+CHANNEL_STRAPS = (3, 8, 11, 16)   # channel straps sit after these body and gate straps
 
 
 def mirror_x(s, m1, m2):
