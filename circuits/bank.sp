@@ -9,10 +9,11 @@
 XFP P FG P P sg13_lv_pmos w=720u l=0.2u ng=288
 XFN N FG N N sg13_lv_pmos w=720u l=0.2u ng=288
 
-* fixed part gate bias, about 0.4 V at 1.2 V, rising about 1.4 mV/K
+* fixed part gate bias, 0.38 V at 1.2 V, rising about 1.4 mV/K
 * The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls with
 * heat and carries the coil's share of the compensation. The top leg is all rhigh, whose
-* -2300 ppm/K against rsil gives the steepest slope that kit resistors allow at this level.
+* -2300 ppm/K against rsil gives the steepest slope that kit resistors allow at this level. The
+* level moves by +36 and -24 mV at res bcs and wcs.
 * 200 uA keeps the gate node's time constant near 5 ns.
 XRT VDD FT VSS rhigh w=2u l=1.6u b=0
 XRU FT FG VSS rhigh w=1u l=2.15u b=0

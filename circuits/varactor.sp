@@ -30,10 +30,10 @@ XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 * About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
 XRC VT COM VSS rppd w=2u l=3u b=0
 
-* tracking bias, about 0.16 V rising 0.8 mV/K
+* tracking bias, 0.165 V at 1.2 V rising 0.81 mV/K
 * Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so
 * the coupled node rises against the common node by as much. rhigh (-2300 ppm/K) over rsil
-* (+3100 ppm/K) gives that slope at 13.5 % of VDD, about 100 uA. The level sits a little high
+* (+3100 ppm/K) gives that slope at 13.7 % of VDD, about 100 uA. The level sits a little high
 * for the edges' drift alone, because the tank's frequency falls faster above 79 C at ff.
 XRT VDD VQ VSS rhigh w=1u l=6.65u b=0
 XRB VQ VSS VSS rsil w=1u l=230u b=0

@@ -15,8 +15,9 @@ corner: those of the DR and R rows from the project's benches (``signoff run
 signoff/snavel.toml`` or ``make crossings``), and those of the F rows from the design runs of the
 block concerned where no bench covers them. Rows F22 onwards were found on the extracted core,
 and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
-benches. Row DR26 concerns start-up away from the nominal setting, and its figures are from
-extracted runs unless it names the schematic. Where a row's fix names a figure, the circuit has
+benches. Rows DR25, DR26 and DR31 come from a review of the extracted core at settings and conditions
+that the configurations did not cover, and their figures are from extracted runs unless they
+name the schematic. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
 .. list-table::
@@ -284,9 +285,11 @@ since been drawn; the datasheet gives the extracted figures.
      - Once the varactor tracks, the first cut's fixed part over-compensates, and its gate
        divider's level moves with the resistor corners.
      - S
-     - The fixed part's gate divider has a top leg of rhigh and rppd that moves with the corners
-       as its rsil bottom leg does: 0.382 V and 0.90 to 0.93 mV/K at typ, bcs and wcs. It covers
-       the coil's share alone (see F18).
+     - The fixed part's gate divider had a top leg of rhigh and rppd that moves with the corners
+       as its rsil bottom leg does (0.382 V and 0.90 to 0.93 mV/K at typ, bcs and wcs). Since the
+       fix of DR25 took the B devices' inversion foot, and its share of the compensation, away,
+       the top leg is all rhigh: 0.382 V and 1.41 mV/K at typ, 0.418 V and 1.47 mV/K at bcs,
+       0.358 V and 1.38 mV/K at wcs. It covers the coil's share alone (see F18).
      - ``tc`` at every corner and both passive crossings
    * - F17
      - With the tracking bias near VDD the tuning curve folds over between VT 1.0 and 1.1 V at
@@ -298,7 +301,7 @@ since been drawn; the datasheet gives the extracted figures.
      - The coil pulls the oscillator down by 57 ppm/C, not the 33 ppm/C of its Q alone, so a fixed
        part with a temperature-free bias leaves about -19 ppm/C.
      - S
-     - The fixed part's gate rises about 0.9 mV/K (DR24).
+     - The fixed part's gate rises about 1.4 mV/K (DR24).
      - ``tc``, ``tc_window``
    * - F19
      - The precharge switches damp the tank, so the supply step's 1 mV seed is gone when they
@@ -318,16 +321,15 @@ since been drawn; the datasheet gives the extracted figures.
      - At ff, 1.08 V, 105 C with res and cap bcs every band rises by 5.1 to 7.8 MHz from VT 0.1
        to 0.35 V before it falls (up to 9.58 MHz on the extracted core).
      - M
-     - Open. The B devices' inversion foot reaches the bottom of VT there, and a lower bias
-       cannot track 0.75 mV/K (``doc/notes/tracking_bias.rst``).
-     - ``make crossings`` (``doc/crossings.txt``), pending: ``crossing_fold``
+     - The B devices' inversion foot reached the bottom of VT there. Fixed as DR25.
+     - ``crossing_monotonic`` at ff_hot_low in ``signoff/crossings.toml``
    * - F22
      - The kit's post-layout MOS card leaves the gate's fringe to the extraction, and Magic gives
        back only part of it, so the extracted tank ran 7 % high (2.643 GHz at the nominal
        setting), the varactor lost 22 % of its span and the bank's on-Q fell to 36.9 at tt.
      - S
      - B devices 1300 um, A devices 300 um and the fixed PMOS 680 um, each redrawn
-       (``doc/notes/extracted_core.rst``).
+       (``doc/notes/extracted_core.rst``). The fixed PMOS is now 720 um (DR25).
      - every cover row, ``tc`` and ``tc_window`` on the extracted core; ``varactor_q`` and
        ``bank_q`` in the blocks' configurations
    * - F23
@@ -377,7 +379,21 @@ since been drawn; the datasheet gives the extracted figures.
        and three temperatures and compares it with the fit's own equation. Planted as
        ``tests/faults/model_kelvin_step.patch``.
      - ``make check-model`` and its fault entry in ``signoff/snavel.toml``
-   * - DR26
+   * - DR25
+     - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
+       from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that
+       starts below the peak with its frequency low drives VT to the rail. At tt and ss_hot the
+       same foot is nearly flat (about 5 MHz/V against about 350 MHz/V at the top).
+     - S
+     - The B devices' strips moved from the well to VSS, so no channel can form in them at any
+       VT, and their inversion foot is gone at every corner. To restore the compensation that the
+       foot carried, the fixed part's gate divider is all rhigh (DR24), the fixed part is 720 um,
+       and the tracking divider sits at 13.7 % of VDD (0.81 mV/K). Three attempts are recorded in
+       the design note "Tuning fold at the bottom of VT". The ff_wcs TC that the fix was meant to
+       bring to 20 ppm/C stays near 33 ppm/C, because the frequency there bows with temperature
+       (an ideal linear bias reaches no better than about 25 ppm/C on the schematic).
+     - ``tuning_monotonic`` at every corner and ``crossing_monotonic`` at ss_bcs, ff_wcs and
+       ff_hot_low in ``signoff/crossings.toml``, eight VT points (DR31); ``make crossings``
      - Start-up is judged at one setting, while a PLL powers up at whatever code and VT its state
        holds. At ss_hot the buffer reaches 297 mV at the nominal setting but about 220 mV at code
        1 with VT 1.1 V, and code 3 with VT 1.1 V first reaches 200 mV near 44 ns.
@@ -393,3 +409,10 @@ since been drawn; the datasheet gives the extracted figures.
        note "Start-up away from the nominal setting").
      - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
        pending: ``crossing_start``, ``mc_setting``
+   * - DR31
+     - The tuning grid can miss a fold. Five VT points (0.1, 0.35, 0.6, 0.85 and 1.1 V) read the
+       DR25 fold as -9.58 MHz where a 0.1 V grid reads -15.8 MHz, and a narrower foot would pass.
+     - S
+     - The ``tuning`` bench runs eight VT points, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9 and 1.1 V,
+       and also gives the bands' smallest overlap within VT 0.2 to 0.9 V (``overlap_pump_mhz``).
+     - ``tuning_monotonic``, ``crossing_monotonic``

@@ -65,18 +65,13 @@ that it moves by 14 % at the resistor corners as the rsil bottom leg does. The g
 slope then hold at every resistor corner, unlike the first cut's rhigh over rsil divider, whose
 level moved by up to 37 mV. The fixed part shrank from 730 to 560 um a side to hold the band.
 
-Open case: the bottom of VT at fast, hot and low supply
--------------------------------------------------------
+Failure: the bottom of VT at fast, hot and low supply
+-----------------------------------------------------
 
-``make crossings`` at ff, 1.08 V, 105 C, res and cap bcs (schematic) shows every band rising by
-5.1 to 7.8 MHz from VT 0.1 to 0.35 V before it falls, so ``tuning_monotonic`` reads -7.83 MHz
-there. The four sign-off corners and the two passive crossings keep their smallest fall between
-2.38 and 5.16 MHz.
-
-At VT 0.1 V the varactor sits at the bottom of the PMOS valley. With the swing on the coupled
-nodes the large B devices reach the foot of their inversion edge, and at ff that foot lies
-nearest zero bias and widens with heat more than the 0.75 mV/K that the bias tracks. Moving the
-window away from the valley needs a lower bias, and a bias below 0.15 V cannot rise 0.75 mV/K
-from a divider of kit resistors. The case is listed as ``crossing_fold`` in ``signoff/pending``.
-No fix has been tried yet. On the extracted core, with the wider B devices, the same crossing
-reads -9.58 MHz (``make crossings``, ``doc/crossings.txt``).
+``make crossings`` at ff, 1.08 V, 105 C, res and cap bcs showed every band rising from VT 0.1 to
+0.35 V before it fell (-7.83 MHz on the schematic, -9.58 MHz on the extracted core). At VT 0.1 V
+the large B devices reached the foot of their inversion edge with the swing on the coupled nodes,
+and at ff that foot lies nearest zero bias and widens with heat. A bias below 0.15 V cannot rise
+0.75 mV/K from a divider of kit resistors, so the fix was made in the devices instead: the B
+devices' strips sit on VSS, so no channel forms in them (``doc/notes/tuning_fold.rst``). The
+divider now sits at 13.7 % of VDD and rises 0.81 mV/K.

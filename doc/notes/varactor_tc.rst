@@ -74,25 +74,25 @@ them at every VT (``doc/notes/tracking_bias.rst``).
 Varactor
 --------
 
-VQ comes from an rhigh over rsil divider at 12 % of VDD and rises 0.74 mV/K at tt.
-With VT at 0.1 to 1.1 V, x runs from about 0.05 V down to -0.95 V. The B devices
-(1300 um) tune on their accumulation edge, which covers most of each band from VT
-0.5 to 1.1 V, and the A devices (300 um) add their inversion edge near VT 0.5 V.
-The frequency therefore falls as VT rises. Each band is flat near VT 0.1 V, where
-both devices sit at the bottom of the valley, and steepest near VT 1.1 V. The
-window is VT less 0.15 V at every supply, so the curve stays monotonic at 1.08 V.
+VQ comes from an rhigh over rsil divider at 13.7 % of VDD (0.165 V at 1.2 V and 27 C) and
+rises 0.81 mV/K at tt (0.184 V and 0.89 mV/K at res bcs, 0.152 V and 0.77 mV/K at res wcs, from
+an operating point of the divider at 0, 27 and 105 C). With VT at 0.1 to 1.1 V, x runs from about
+0.06 V down to -0.94 V. The B devices (1300 um, strips on VSS) tune on their accumulation edge,
+which covers most of each band from VT 0.5 to 1.1 V, and the A devices (300 um) add their
+inversion edge near VT 0.5 V. The frequency therefore falls as VT rises. Each band is flattest
+near VT 0.1 V, where both devices sit at the bottom of the valley, and steepest near VT 1.1 V.
+The B devices' strips sit on VSS so that they never invert (``doc/notes/tuning_fold.rst``).
 
 Fixed part
 ----------
 
-The fixed PMOS (680 um a side) has its well on the tank and its gate
-on node FG, which a divider of rhigh and rppd over rsil holds at 0.382 V at 1.2 V.
-FG rises 0.90 to 0.93 mV/K at the three resistor corners and moves the device along
-its inversion shoulder, so the bank's capacitance with both bits off falls about
-276 ppm/K (.ac at 2.5 GHz, tt). That covers the coil's share of the compensation,
-which in the whole VCO is about -57 ppm/C. The gate sits 0.8 V below the tank
-instead of at VSS, so the device sees VDD less 0.38 V plus the swing, well inside
-the stress limit. FG carries common mode only.
+The fixed PMOS (720 um a side) has its well on the tank and its gate on node FG, which a
+divider of two rhigh over rsil holds at 0.382 V at 1.2 V and 27 C (0.418 V at res bcs and
+0.358 V at res wcs). FG rises 1.41 mV/K at tt (1.47 and 1.38 mV/K at bcs and wcs) and moves the
+device along its inversion shoulder, so the bank's capacitance falls with heat. That covers the
+coil's share of the compensation, which in the whole VCO is about -57 ppm/C. The gate sits
+0.8 V below the tank instead of at VSS, so the device sees VDD less 0.38 V plus the swing, well
+inside the stress limit. FG carries common mode only.
 
 Results
 -------
