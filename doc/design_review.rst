@@ -390,10 +390,11 @@ since been drawn; the datasheet gives the extracted figures.
        foot carried, the fixed part's gate divider is all rhigh (DR24), the fixed part is 720 um,
        and the tracking divider sits at 13.7 % of VDD (0.81 mV/K). Three attempts are recorded in
        the design note "Tuning fold at the bottom of VT". The ff_wcs TC that the fix was meant to
-       bring to 20 ppm/C stays near 33 ppm/C, because the frequency there bows with temperature
+       bring to 20 ppm/C is 39.2 ppm/C, because the frequency there bows with temperature
        (an ideal linear bias reaches no better than about 25 ppm/C on the schematic).
      - ``tuning_monotonic`` at every corner and ``crossing_monotonic`` at ss_bcs, ff_wcs and
        ff_hot_low in ``signoff/crossings.toml``, eight VT points (DR31); ``make crossings``
+   * - DR26
      - Start-up is judged at one setting, while a PLL powers up at whatever code and VT its state
        holds. At ss_hot the buffer reaches 297 mV at the nominal setting but about 220 mV at code
        1 with VT 1.1 V, and code 3 with VT 1.1 V first reaches 200 mV near 44 ns.
@@ -402,13 +403,15 @@ since been drawn; the datasheet gives the extracted figures.
        VT 0.1 and 1.1 V. The own rows ``startup_settings`` (smallest buffer peak, at least
        200 mV) and ``startup_settings_time`` (latest start, at most 50 ns) judge it at every
        corner, as ``crossing_startup_settings`` and ``crossing_startup_settings_time`` do at the
-       crossings, and ``make mc`` runs at the bench's worst setting at ss_hot (code 1, VT 1.1 V).
-       At ss_hot the bench gives 220.3 mV and 43.6 ns (``signoff sim signoff/snavel.toml
-       startup_settings --corner ss_hot``). Code 1 with VT 1.1 V settles at 197.3 mV at
-       ff_hot_low, and the schematic starts late at VT 1.1 V at ss_hot. Both are open (design
-       note "Start-up away from the nominal setting").
+       crossings, and ``make mc`` runs at the bench's worst setting at ss_hot (code 3, VT 1.1 V).
+       After the fix of DR25 the upper bands' damping and the tank's were eased so that code 1
+       holds 237.3 mV at ss_hot and 230.4 mV at ff_hot_low. Open at ss_hot: code 3 with VT 1.1 V
+       holds 200 mV from 48.0 ns with 208.5 mV, but VT still moves 0.586 mV in the window, over
+       the bench's 0.5 mV, so the bench gives no figure (design notes "Start-up away from the
+       nominal setting" and "Tuning fold at the bottom of VT").
      - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
-       pending: ``crossing_start``, ``mc_setting``
+       pending: ``snavel:spec:startup_settings``, ``snavel:spec:startup_settings_time``,
+       ``mc_setting``
    * - DR31
      - The tuning grid can miss a fold. Five VT points (0.1, 0.35, 0.6, 0.85 and 1.1 V) read the
        DR25 fold as -9.58 MHz where a 0.1 V grid reads -15.8 MHz, and a narrower foot would pass.

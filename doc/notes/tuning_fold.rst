@@ -73,3 +73,23 @@ With the amplitude 6.5 % lower, code 1 at VT 1.1 V reached only 202 mV at ss_hot
 from about 0.7 to 1.3 kohm and the damping of every band from 4 to 6 kohm. The what-if gave
 237.3 mV at code 1, VT 1.1 V at ss_hot, 230.4 mV and 36.0 ns at ff_hot_low, and a largest
 single-ended swing of 261.1 mV at ff_cold (``swing``), under the 300 mV row.
+
+As drawn
+--------
+
+With the redrawn varactor and bank, ``signoff run signoff/snavel.toml`` and ``signoff run
+signoff/crossings.toml`` (extracted core) give the following. The smallest fall between the eight
+VT points of the ``tuning`` bench is 3.21, 3.20, 3.21 and 3.22 MHz at tt, ss_hot, ss_cold and
+ff_cold, and 3.06, 3.39 and 3.47 MHz at ss_bcs, ff_wcs and ff_hot_low, always between VT 0.1 and
+0.2 V, where each band is flattest. The TC is 7.06, 20.94 and 11.24 ppm/C at tt, ss_hot and
+ff_cold, and 9.10, 39.18 and 9.72 ppm/C at ss_bcs, ff_wcs and ff_hot_low (the TC bench runs at
+1.2 V). The ff_wcs figure is worse than attempt 3's 33.0 ppm/C, because the drawn strips and
+their taps add junction and well capacitance that the hand-edited netlist did not hold, and the
+setting moved from VT 0.77 to 0.61 V. It keeps 0.8 ppm/C of the row's 40 ppm/C. Every setting
+there falls with heat (slope -37.5 ppm/C, fastest above 79 C), so more tracking slope would help
+it and ss_hot, at the cost of tt.
+
+The bands' smallest overlap within VT 0.2 to 0.9 V (``overlap_pump_mhz`` of the same runs) is
+7.3 MHz at ss_hot, 9.6 MHz at ss_cold and 26.5 MHz at ff_hot_low, the three corners at 1.08 V,
+against 1.9 to 3.9 MHz before. The aim of 21 MHz, twice the drift of a 40 ppm/C tank over 0 to
+105 C, is not met at the slow corners, because each band is still flattest in its bottom 0.2 V.
