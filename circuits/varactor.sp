@@ -27,8 +27,10 @@ XAP COM QP COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 
 * common node from VT
-* About 400 ohm, so the common node settles in a few ns after the swing shifts its charge.
-XRC VT COM VSS rppd w=2u l=3u b=0
+* About 130 ohm, so the common node settles in a few ns after the swing shifts its charge. With
+* the B devices' gate overlap now on VSS, 400 ohm left the nominal setting's frequency still
+* moving 20 ppm in the start-up window at ss_hot on the schematic.
+XRC VT COM VSS rppd w=6u l=3u b=0
 
 * tracking bias, 0.165 V at 1.2 V rising 0.81 mV/K
 * Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so

@@ -1102,8 +1102,8 @@ def draw_varactor(d):
     x = resistor(d, risers, "rhigh", 20.0, 3.4, 1, x, lower - 0.3, "VDD", "VR") + 3.0
     x = resistor(d, risers, "rhigh", 1.0, 6.65, 1, x, lower - 0.3, "VDD", "VQ") + 3.0
     x = resistor(d, risers, "rsil", 1.0, 23.0, 10, x, lower - 0.3, "VQ", "VSS", pitch=2.0) + 3.0
-    x = mim(d, risers, x, lower, 20.0, 20.0, "VQ", "VSS") + 3.0
-    x = resistor(d, risers, "rppd", 2.0, 3.0, 1, x, lower - 0.3, "VT", "COM") + 3.0
+    x = mim(d, risers, x, lower, 20.0, 20.0, "VQ", "VSS") + 3.8
+    x = resistor(d, risers, "rppd", 6.0, 3.0, 1, x, lower - 0.3, "VT", "COM") + 3.0
     x = inverter(d, risers, x, lower - 0.3, "CS", "PC") + 3.0
     x = resistor(d, risers, "rppd", 0.5, 11.0, 5, x, lower - 0.3, "VDD", "CS", pitch=1.5) + 3.0
     mim(d, risers, x, lower, 17.0, 17.0, "CS", "VSS")

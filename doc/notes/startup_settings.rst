@@ -7,8 +7,8 @@ bench starts the whole VCO from the same 1 ns supply step as ``startup`` at ever
 (``vbuf_min_mv``) and the latest time from which every cycle holds 200 mV (``t_start_max_ns``).
 A run that never holds 200 mV gives no start-up time, and the bench then fails both rows.
 
-Results
--------
+First results
+-------------
 
 Each figure below is from ``signoff sim signoff/snavel.toml startup_settings --corner CORNER
 --samples 0`` at tt, ss_hot, ss_cold and ff_cold, and from ``signoff sim benches/crossings.toml
@@ -105,7 +105,55 @@ contributions were read from the bench's runs and were not separated by runs of 
 Fix
 ---
 
-Open, and no circuit was changed. Lighter damping for code 1 alone, or more tail current in the
-damped bands, would add margin, but every band must stay under the swing row's 300 mV at every
-corner. Both failures are open items in ``signoff/pending`` (``crossing_start`` and
-``mc_setting``).
+The varactor was then redrawn to remove the fold of the bands at the bottom of VT, with the B
+devices' strips on VSS (``doc/notes/tuning_fold.rst``), which took about 6.5 % of amplitude at
+every setting. The bank's damping was eased with it: the resistors in series with the bit-1
+PMOS went from about 0.7 to 1.3 kohm and the resistor across the tank from 4 to 6 kohm. The
+largest single-ended swing is then 275.8 mV (ss_cold) against the row's 300 mV.
+
+With the redrawn core (``signoff run signoff/snavel.toml`` and ``make crossings``, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest peak, mV (setting)
+     - Latest start, ns (setting)
+   * - tt
+     - 305.5 (code 3, VT 1.1 V)
+     - 26.1 (code 3, VT 1.1 V)
+   * - ss_hot
+     - no figure, see below
+     - no figure, see below
+   * - ss_cold
+     - 322.2 (code 3, VT 1.1 V)
+     - 29.4 (code 3, VT 1.1 V)
+   * - ff_cold
+     - 337.1 (code 1, VT 1.1 V)
+     - 20.9 (code 3, VT 1.1 V)
+   * - ss_bcs
+     - 316.6 (code 1, VT 1.1 V)
+     - 22.6 (code 3, VT 1.1 V)
+   * - ff_wcs
+     - 292.4 (code 3, VT 1.1 V)
+     - 29.1 (code 3, VT 1.1 V)
+   * - ff_hot_low
+     - 230.4 (code 3, VT 1.1 V)
+     - 36.0 (code 3, VT 1.1 V)
+   * - ss_cold_high
+     - 335.2 (code 3, VT 1.1 V)
+     - 25.4 (code 3, VT 1.1 V)
+
+At ss_hot seven settings hold 200 mV by 38.6 ns with at least 237.3 mV. Code 3 with VT 1.1 V
+holds 200 mV from 48.0 ns with a smallest peak of 208.5 mV, but VT still moves 0.586 mV in the
+window, over the bench's 0.5 mV, so the bench gives no figure there. VT is pulled 263 mV down by
+the supply step and the precharge, recovers with a time constant of about 6 ns, and is pulled
+again by about 0.6 mV while the late oscillation builds, inside the window. Easing the tank's
+damping further did not bring it under 0.5 mV (0.566 mV at 7.9 kohm, 0.517 mV with the resistor
+taken away), so this setting needs a faster start. It stays open in ``signoff/pending``
+(``snavel:spec:startup_settings`` and ``snavel:spec:startup_settings_time``).
+
+``make mc`` now runs at code 3 with VT 1.1 V. On the schematic none of its 200 samples gives a
+value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 63 to 153 mV and VT moves
+by 0.7 mV or more in the window, because the schematic's tank runs about 6 % lower than the
+extracted core's and starts later. This is open as ``mc_setting``.

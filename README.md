@@ -34,26 +34,28 @@ bank and tail drawn by `layout/core.py` and extracted by Magic with capacitance 
 buffer and the wires between the blocks as schematic models), at the corners tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), and from `signoff run
 signoff/crossings.toml` at the passive crossings ss_bcs and ff_wcs (1.2 V, 27 C, resistors and
-capacitors bcs or wcs). The worst figure over those corners is given with its corner.
+capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The worst figure over those corners is given with its corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.467 GHz at tt, 2.461 to 2.476 GHz over the corners | every corner |
-| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 297 mV | ss_hot |
-| Same, 30 fixed mismatch seeds | at least 180 mV | 294 mV (257 mV on the schematic) | ss_hot |
-| Tank swing, single-ended, any band | at most 300 mV | 263 mV | ff_cold |
-| Largest MOS gate or drain voltage | at most 1.65 V | 1.55 V | ff_cold |
-| Lowest frequency | at most 2.3 GHz | 2.252 GHz (2.291 GHz at ss_bcs) | ff_cold |
-| Highest frequency | at least 2.7 GHz | 2.769 GHz (2.756 GHz at ff_wcs) | ff_cold |
-| Sub-band overlap | at least 1 MHz | 70.5 MHz (69.2 MHz at ff_wcs) | ss_hot |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 11.5 ppm/C (32.1 ppm/C at ff_wcs) | tt |
-| Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.421 GHz at tt, 2.395 to 2.449 GHz over the corners | every corner |
+| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 278 mV | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 275 mV (MISMATCH_SCHEMATIC mV on the schematic) | ss_hot |
+| Tank swing, single-ended, any band | at most 300 mV | 276 mV | ss_cold |
+| Largest MOS gate or drain voltage | at most 1.65 V | 1.54 V | ff_cold |
+| Lowest frequency | at most 2.3 GHz | 2.223 GHz (2.242 GHz at ss_bcs) | ff_cold |
+| Highest frequency | at least 2.7 GHz | 2.753 GHz (2.732 GHz at ff_wcs) | tt |
+| Sub-band overlap | at least 1 MHz | 77.6 MHz | ss_hot |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 20.9 ppm/C (39.2 ppm/C at ff_wcs) | ss_hot |
+| Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.1 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
-| Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.212 % (0.269 % at ff_wcs in `make crossings`) | ff_cold |
-| Tuning monotonic (project's own row) | every step falls | 3.07 MHz smallest fall | ff_cold |
-| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 16.5 ppm/C | tt |
-| Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 92.2 MHz | tt |
+| Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.125 % (0.198 % at ff_wcs in `make crossings`) | ff_cold |
+| Tuning monotonic, eight VT points (project's own row) | every step falls | 3.20 MHz smallest fall (3.06 MHz at ss_bcs) | ss_hot |
+| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 17.5 ppm/C | tt |
+| Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 87.7 MHz | tt |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | open at ss_hot (no figure, see below); 305.5 mV at tt, 230.4 mV at ff_hot_low | ss_hot |
+| Same, latest start (project's own row) | at most 50 ns | open at ss_hot; 36.0 ns at ff_hot_low | ss_hot |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
 LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
@@ -62,13 +64,16 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 |---|---|---|---|---|
 | pair | 509 um2 | 103.5 fF | gm of each device at 1.25 mA, at least 15.7 mS | 17.1 mS at ss_hot |
 | tail | 2134 um2 | 293.7 fF | tail current, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
-| bank | 6251 um2 | 357.5 fF | Q a side with both bits on, at least 40 at tt | 40.5 |
-| varactor | 31704 um2 | 1043.3 fF | smallest Q a side over VT, at least 40 | 524 at ss_hot |
+| bank | 6251 um2 | 364.5 fF | Q a side with both bits on, at least 40 at tt | 48.0 |
+| varactor | 32426 um2 | 1266.1 fF | smallest Q a side over VT, at least 40 | 688 at ss_hot |
 
-The stretch TC of 15 ppm/C is met at tt, ss_hot and ff_cold (11.5, 4.7 and 10.1 ppm/C) but not
-at the ff_wcs crossing (32.1 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every
-corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and no tracking bias
-gives 105.8 ppm/C at tt (96.5 and 109.1 ppm/C at ss_hot and ff_cold from `make tc-corners`). Outside CI, `make crossings` (extracted core) finds the bottom of every band rising by up to 9.6 MHz from VT 0.1 to 0.35 V at fast devices, 1.08 V and 105 C, an open case. The own `startup_settings` bench (every code at VT 0.1 and 1.1 V, `signoff sim benches/crossings.toml startup_settings --corner ff_hot_low`, extracted core) finds code 1 with VT 1.1 V settling at 197.3 mV there, another open case. Every open item, with its reason, is in
+The stretch TC of 15 ppm/C is met at tt and ff_cold (7.1 and 11.2 ppm/C) but not at ss_hot
+(20.9 ppm/C) or at the ff_wcs crossing (39.2 ppm/C). The stretch phase noise of -118 dBc/Hz is
+missed at every corner (-113.1 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and
+no tracking bias gives 74.8 ppm/C at tt (TC_SINGLE_CORNERS from `make tc-corners`). The own
+`startup_settings` bench gives no figure at ss_hot: code 3 with VT 1.1 V holds 200 mV only from
+48.0 ns (208.5 mV), and VT still moves 0.586 mV in the measurement window against the bench's
+0.5 mV, an open case. Every open item, with its reason, is in
 `signoff/pending`, and `make test` prints it.
 
 ## Ports
@@ -117,7 +122,7 @@ and three temperatures. The datasheet's section on the model says how you load i
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
 samples of the start-up bench at ss_hot on the schematic at one setting (`MC_SETTING`, by default
-code 1 with VT 1.1 V, the weakest start of the `startup_settings` bench), `make crossings` runs every bench that
+code 3 with VT 1.1 V, the latest start of the `startup_settings` bench), `make crossings` runs every bench that
 judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
 devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
 at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the supply pushing at tt, `make cv`
