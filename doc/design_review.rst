@@ -47,7 +47,7 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR3
      - About 1.7 pF a side of fixed capacitance belonged to no block.
      - S
-     - The bank holds the fixed part, a strong-inversion PMOS of 680 um a side as drawn (F22).
+     - The bank holds the fixed part, a strong-inversion PMOS of 720 um a side as drawn (F22, DR25).
      - ``startup`` and ``tuning`` at tt
    * - DR4
      - Sub-band overlap closes at ss, 1.08 V and cap wcs.
@@ -68,7 +68,7 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR7
      - The benches did not fit the CI time.
      - S
-     - Powered starts with 30 ns runs, five VT points a code in ``tuning``, and no shared
+     - Powered starts with 30 ns runs, eight VT points a code in ``tuning`` (DR31), and no shared
        results. ``tc`` surveys each code outward from VT 0.6 V only as far as its choice needs
        (16 runs at tt, against 29 for the whole survey, same setting and TC). The ``model`` bench
        fits from 40 runs a corner and checks 16, and its planted fault's row runs at tt alone.
@@ -91,7 +91,7 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR11
      - Near VT = VDD the B devices turn the tuning curve over.
      - S
-     - ``tuning`` samples every code at five VT points (0.1, 0.35, 0.6, 0.85 and 1.1 V), and the
+     - ``tuning`` samples every code at eight VT points (0.1 to 1.1 V, DR31), and the
        project's own row ``tuning_monotonic`` fails on any step that does not fall.
      - ``tuning``
    * - DR12
@@ -112,7 +112,7 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR15
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
-     - The varactor now sits at 12 % of VDD less VT, and the datasheet states the pushing
+     - The varactor now sits at 13.7 % of VDD less VT, and the datasheet states the pushing
        (-9.5 MHz/V at tt from DC runs) and claims supply rejection for the amplitude only.
      - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
@@ -237,14 +237,14 @@ since been drawn; the datasheet gives the extracted figures.
        by about 0.75 mV/K times the local tuning gain (15.5 to 39.7 ppm/C across VT in code 2 at
        tt, 49.1 ppm/C at ss with bcs).
      - S
-     - The varactor's tank-side terminals are coupled through cap_cmim and biased at 12 % of VDD,
-       rising 0.74 mV/K from an rhigh over rsil divider. The common node still follows VT. The
+     - The varactor's tank-side terminals are coupled through cap_cmim and biased at 13.7 % of
+       VDD, rising 0.81 mV/K from an rhigh over rsil divider (12 % and 0.74 mV/K before DR25). The common node still follows VT. The
        tuning gain is therefore negative (``doc/notes/tracking_bias.rst``).
      - ``tc`` at every corner and both passive crossings, ``tc_window`` at tt
    * - DR18
      - ``tc`` could choose a code that never reaches 2.5 GHz.
      - S
-     - ``tc`` surveys every code at five VT points and chooses, among the codes that reach
+     - ``tc`` surveys every code at up to five VT points and chooses, among the codes that reach
        2.5 GHz, the one whose setting lies nearest VT 0.6 V.
      - ``tests/test_vco.py`` (a code nearest at 0.6 V that cannot reach 2.5 GHz), ``tc``
    * - DR19

@@ -144,16 +144,17 @@ With the redrawn core (``signoff run signoff/snavel.toml`` and ``make crossings`
      - 335.2 (code 3, VT 1.1 V)
      - 25.4 (code 3, VT 1.1 V)
 
-At ss_hot seven settings hold 200 mV by 38.6 ns with at least 237.3 mV. Code 3 with VT 1.1 V
-holds 200 mV from 48.0 ns with a smallest peak of 208.5 mV, but VT still moves 0.586 mV in the
-window, over the bench's 0.5 mV, so the bench gives no figure there. VT is pulled 263 mV down by
-the supply step and the precharge, recovers with a time constant of about 6 ns, and is pulled
+At ss_hot seven settings hold 200 mV by 39.1 ns with at least 237.0 mV. Code 3 with VT 1.1 V
+holds 200 mV from 48.0 ns with a smallest peak of 208.0 mV, but VT still moves 0.538 mV in the
+window, over the bench's 0.5 mV, so the bench gives no figure there. VT is pulled 271 mV down by
+the supply step and the precharge, recovers with a time constant of about 4 ns, and is pulled
 again by about 0.6 mV while the late oscillation builds, inside the window. Easing the tank's
 damping further did not bring it under 0.5 mV (0.566 mV at 7.9 kohm, 0.517 mV with the resistor
-taken away), so this setting needs a faster start. It stays open in ``signoff/pending``
+taken away, and 0.538 mV with the common node fed through 130 instead of 400 ohm), so this
+setting needs a faster start. It stays open in ``signoff/pending``
 (``snavel:spec:startup_settings`` and ``snavel:spec:startup_settings_time``).
 
 ``make mc`` now runs at code 3 with VT 1.1 V. On the schematic none of its 200 samples gives a
 value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 63 to 153 mV and VT moves
-by 0.7 mV or more in the window, because the schematic's tank runs about 6 % lower than the
-extracted core's and starts later. This is open as ``mc_setting``.
+by 0.7 mV or more in the window. The schematic runs lower than the extracted core (2.354 against
+2.395 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.

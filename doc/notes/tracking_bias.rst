@@ -6,7 +6,7 @@ heats (``doc/notes/varactor_tc.rst``). In the head-to-tail wiring that acts on t
 a bias error, so the first cut's frequency TC depended on where in VT the 2.5 GHz setting landed.
 The varactor now carries its own bias. Its tank-side terminals (A gates and B wells) are coupled
 to the tank through cap_cmim and biased through rhigh resistors from a divider whose output moves
-with temperature, while the common node still follows VT through 400 ohm. The figures below come
+with temperature, while the common node still follows VT through a resistor (then 400 ohm, now 130 ohm). The figures below come
 from design runs of the whole VCO (schematic, powered 30 ns runs as in the ``tc`` bench).
 
 Failure: the curve folds over at 1.08 V
@@ -35,7 +35,7 @@ The bias was mirrored. The coupled nodes sit at about 12 % of VDD (0.15 V), risi
 from an rhigh over rsil divider, and the devices' roles swap: the B devices (gate on the common
 node) tune on their accumulation edge and the A devices on their inversion edge. The varactor's
 window is then VT less 0.15 V at every supply, so it no longer moves with VDD, and the tuning gain
-is negative. The common node still follows VT through 400 ohm, so the tuning port keeps its
+is negative. The common node still follows VT through the resistor, so the tuning port keeps its
 bandwidth. The other mirror image, VT on the coupled nodes through the bias resistors, was not
 taken because it puts a pole near 70 kHz into the PLL's loop. With the mirrored bias every band
 falls at every step of the ``tuning`` bench at tt, ss_hot, ss_cold and ff_cold (smallest fall

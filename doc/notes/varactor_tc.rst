@@ -4,10 +4,11 @@ Varactor temperature coefficient
 The tank is compensated by PMOS capacitors whose capacitance changes with
 temperature in a known way. The varactor places, on each side, an A device (gate on
 the coupled node, drain, source and well on the common node) beside a B device (gate
-on the common node, drain, source and well on the coupled node), as in "A New
-Temperature Compensation Method for a 2.5 GHz Integrated VCO", section 3 (Temperature
-compensation). The coupled node is AC-coupled to the tank and biased at VQ, about
-0.15 V. The common node follows VT through about 400 ohm of rppd and draws no DC
+on the common node, well on the coupled node), as in "A New Temperature Compensation
+Method for a 2.5 GHz Integrated VCO", section 3 (Temperature compensation). The B
+devices' drain and source sit on VSS, so that they never invert
+(``doc/notes/tuning_fold.rst``). The coupled node is AC-coupled to the tank and biased
+at VQ, about 0.165 V. The common node follows VT through about 130 ohm of rppd and draws no DC
 current, so the A devices see a gate-to-well voltage x = VQ - VT and the B devices
 see -x. The bank's fixed part is a PMOS in strong inversion whose gate is biased
 from a resistor divider with a known temperature slope.
