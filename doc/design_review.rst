@@ -113,7 +113,7 @@ since been drawn; the datasheet gives the extracted figures.
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
      - The varactor now sits at 13.7 % of VDD less VT, and the datasheet states the pushing
-       (-9.5 MHz/V at tt from DC runs) and claims supply rejection for the amplitude only.
+       (+8.6 MHz/V at tt from DC runs, ``make supply``) and claims supply rejection for the amplitude only.
      - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
      - The filter tau must count 1/gm of the diode and the mirror gates.
@@ -405,8 +405,8 @@ since been drawn; the datasheet gives the extracted figures.
        corner, as ``crossing_startup_settings`` and ``crossing_startup_settings_time`` do at the
        crossings, and ``make mc`` runs at the bench's worst setting at ss_hot (code 3, VT 1.1 V).
        After the fix of DR25 the upper bands' damping and the tank's were eased so that code 1
-       holds 237.3 mV at ss_hot and 230.4 mV at ff_hot_low. Open at ss_hot: code 3 with VT 1.1 V
-       holds 200 mV from 48.0 ns with 208.5 mV, but VT still moves 0.586 mV in the window, over
+       holds 237.0 mV at ss_hot and 230.0 mV at ff_hot_low. Open at ss_hot: code 3 with VT 1.1 V
+       holds 200 mV from 48.0 ns with 208.0 mV, but VT still moves 0.538 mV in the window, over
        the bench's 0.5 mV, so the bench gives no figure (design notes "Start-up away from the
        nominal setting" and "Tuning fold at the bottom of VT").
      - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;

@@ -111,7 +111,9 @@ every setting. The bank's damping was eased with it: the resistors in series wit
 PMOS went from about 0.7 to 1.3 kohm and the resistor across the tank from 4 to 6 kohm. The
 largest single-ended swing is then 275.8 mV (ss_cold) against the row's 300 mV.
 
-With the redrawn core (``signoff run signoff/snavel.toml`` and ``make crossings``, extracted):
+With the redrawn core and the common node fed through 130 ohm (``signoff run signoff/snavel.toml``
+and ``signoff run signoff/crossings.toml`` in ``make test``, and ``make crossings`` for
+ss_cold_high, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -120,28 +122,28 @@ With the redrawn core (``signoff run signoff/snavel.toml`` and ``make crossings`
      - Smallest peak, mV (setting)
      - Latest start, ns (setting)
    * - tt
-     - 305.5 (code 3, VT 1.1 V)
+     - 305.2 (code 3, VT 1.1 V)
      - 26.1 (code 3, VT 1.1 V)
    * - ss_hot
      - no figure, see below
      - no figure, see below
    * - ss_cold
-     - 322.2 (code 3, VT 1.1 V)
+     - 322.0 (code 3, VT 1.1 V)
      - 29.4 (code 3, VT 1.1 V)
    * - ff_cold
-     - 337.1 (code 1, VT 1.1 V)
+     - 336.6 (code 1, VT 1.1 V)
      - 20.9 (code 3, VT 1.1 V)
    * - ss_bcs
-     - 316.6 (code 1, VT 1.1 V)
-     - 22.6 (code 3, VT 1.1 V)
+     - 316.2 (code 1, VT 1.1 V)
+     - 23.1 (code 3, VT 1.1 V)
    * - ff_wcs
-     - 292.4 (code 3, VT 1.1 V)
-     - 29.1 (code 3, VT 1.1 V)
+     - 292.1 (code 3, VT 1.1 V)
+     - 29.2 (code 3, VT 1.1 V)
    * - ff_hot_low
-     - 230.4 (code 3, VT 1.1 V)
-     - 36.0 (code 3, VT 1.1 V)
+     - 230.0 (code 3, VT 1.1 V)
+     - 36.1 (code 3, VT 1.1 V)
    * - ss_cold_high
-     - 335.2 (code 3, VT 1.1 V)
+     - 334.9 (code 3, VT 1.1 V)
      - 25.4 (code 3, VT 1.1 V)
 
 At ss_hot seven settings hold 200 mV by 39.1 ns with at least 237.0 mV. Code 3 with VT 1.1 V
@@ -155,6 +157,6 @@ setting needs a faster start. It stays open in ``signoff/pending``
 (``snavel:spec:startup_settings`` and ``snavel:spec:startup_settings_time``).
 
 ``make mc`` now runs at code 3 with VT 1.1 V. On the schematic none of its 200 samples gives a
-value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 63 to 153 mV and VT moves
-by 0.7 mV or more in the window. The schematic runs lower than the extracted core (2.354 against
+value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 52 to 144 mV and VT moves
+by 0.53 to 0.69 mV in the window. The schematic runs lower than the extracted core (2.354 against
 2.395 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.

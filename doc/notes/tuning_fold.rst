@@ -77,13 +77,14 @@ single-ended swing of 261.1 mV at ff_cold (``swing``), under the 300 mV row.
 As drawn
 --------
 
-With the redrawn varactor and bank, ``signoff run signoff/snavel.toml`` and ``signoff run
-signoff/crossings.toml`` (extracted core) give the following. The smallest fall between the eight
+With the redrawn varactor and bank and the common node fed through 130 ohm
+(``doc/notes/common_node_settling.rst``), ``signoff run signoff/snavel.toml`` and ``signoff run
+signoff/crossings.toml`` (extracted core, in ``make test``) give the following. The smallest fall between the eight
 VT points of the ``tuning`` bench is 3.21, 3.20, 3.21 and 3.22 MHz at tt, ss_hot, ss_cold and
 ff_cold, and 3.06, 3.39 and 3.47 MHz at ss_bcs, ff_wcs and ff_hot_low, always between VT 0.1 and
-0.2 V, where each band is flattest. The TC is 7.06, 20.94 and 11.24 ppm/C at tt, ss_hot and
-ff_cold, and 9.10, 39.18 and 9.72 ppm/C at ss_bcs, ff_wcs and ff_hot_low (the TC bench runs at
-1.2 V). The ff_wcs figure is worse than attempt 3's 33.0 ppm/C, because the drawn strips and
+0.2 V, where each band is flattest. The TC is 7.06, 20.94 and 11.25 ppm/C at tt, ss_hot and
+ff_cold at 1.2 V, and 9.10 and 39.17 ppm/C at ss_bcs and ff_wcs (1.2 V) and 9.73 ppm/C at
+ff_hot_low (1.08 V). The ff_wcs figure is worse than attempt 3's 33.0 ppm/C, because the drawn strips and
 their taps add junction and well capacitance that the hand-edited netlist did not hold, and the
 setting moved from VT 0.77 to 0.61 V. It keeps 0.8 ppm/C of the row's 40 ppm/C. Every setting
 there falls with heat (slope -37.5 ppm/C, fastest above 79 C), so more tracking slope would help

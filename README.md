@@ -38,24 +38,24 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.421 GHz at tt, 2.395 to 2.449 GHz over the corners | every corner |
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.421 GHz at tt, 2.394 to 2.449 GHz over the corners | every corner |
 | Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 278 mV | ss_hot |
-| Same, 30 fixed mismatch seeds | at least 180 mV | 275 mV (MISMATCH_SCHEMATIC mV on the schematic) | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 275 mV (263 mV on the schematic) | ss_hot |
 | Tank swing, single-ended, any band | at most 300 mV | 276 mV | ss_cold |
 | Largest MOS gate or drain voltage | at most 1.65 V | 1.54 V | ff_cold |
 | Lowest frequency | at most 2.3 GHz | 2.223 GHz (2.242 GHz at ss_bcs) | ff_cold |
 | Highest frequency | at least 2.7 GHz | 2.753 GHz (2.732 GHz at ff_wcs) | tt |
 | Sub-band overlap | at least 1 MHz | 77.6 MHz | ss_hot |
 | Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 20.9 ppm/C (39.2 ppm/C at ff_wcs) | ss_hot |
-| Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.1 dBc/Hz | ss_hot |
+| Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
 | Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.125 % (0.198 % at ff_wcs in `make crossings`) | ff_cold |
 | Tuning monotonic, eight VT points (project's own row) | every step falls | 3.20 MHz smallest fall (3.06 MHz at ss_bcs) | ss_hot |
 | TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 17.5 ppm/C | tt |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 87.7 MHz | tt |
-| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | open at ss_hot (no figure, see below); 305.5 mV at tt, 230.4 mV at ff_hot_low | ss_hot |
-| Same, latest start (project's own row) | at most 50 ns | open at ss_hot; 36.0 ns at ff_hot_low | ss_hot |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | open at ss_hot (no figure, see below); 305.2 mV at tt, 230.0 mV at ff_hot_low | ss_hot |
+| Same, latest start (project's own row) | at most 50 ns | open at ss_hot; 36.1 ns at ff_hot_low | ss_hot |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
 LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
@@ -65,14 +65,14 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | pair | 509 um2 | 103.5 fF | gm of each device at 1.25 mA, at least 15.7 mS | 17.1 mS at ss_hot |
 | tail | 2134 um2 | 293.7 fF | tail current, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
 | bank | 6251 um2 | 364.5 fF | Q a side with both bits on, at least 40 at tt | 48.0 |
-| varactor | 32426 um2 | 1266.1 fF | smallest Q a side over VT, at least 40 | 688 at ss_hot |
+| varactor | 32426 um2 | 1269.6 fF | smallest Q a side over VT, at least 40 | 825 at ss_hot |
 
 The stretch TC of 15 ppm/C is met at tt and ff_cold (7.1 and 11.2 ppm/C) but not at ss_hot
 (20.9 ppm/C) or at the ff_wcs crossing (39.2 ppm/C). The stretch phase noise of -118 dBc/Hz is
-missed at every corner (-113.1 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and
-no tracking bias gives 74.8 ppm/C at tt (TC_SINGLE_CORNERS from `make tc-corners`). The own
+missed at every corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and
+no tracking bias gives 74.8 ppm/C at tt (59.6 and 79.5 ppm/C at ss_hot and ff_cold from `make tc-corners`). The own
 `startup_settings` bench gives no figure at ss_hot: code 3 with VT 1.1 V holds 200 mV only from
-48.0 ns (208.5 mV), and VT still moves 0.586 mV in the measurement window against the bench's
+48.0 ns (208.0 mV), and VT still moves 0.538 mV in the measurement window against the bench's
 0.5 mV, an open case. Every open item, with its reason, is in
 `signoff/pending`, and `make test` prints it.
 
@@ -108,7 +108,7 @@ frequency (`f_ghz`), the buffer's smallest differential peak (`vbuf_mv`) and the
 (`vtank_mv`), the start-up time and the supply power. `make test` runs the routine's and the
 model fit's tests and `make check-model`, extracts the core, prints the open items and then runs, all at once, `signoff run` on each drawn
 cell's configuration (DRC, LVS, extraction and one row of the block alone), on
-`signoff/crossings.toml` (the project's own rows at the passive crossings) and on
+`signoff/crossings.toml` (the project's own rows at the passive crossings and at ff_hot_low) and on
 `signoff/snavel.toml` (every row of the specification on the extracted core), and the
 mismatch row's 30 samples on the schematic. The last line is the verdict of the specification's
 configuration, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
@@ -139,7 +139,7 @@ and `make layout-plots` the pictures of the drawn cells.
 | `model/` | the Verilog-A model and its least-squares fit (`fit.py`) |
 | `tests/` | the routine's and the fit's tests, `check_model.py` (`make check-model`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a cross-coupling slip in the pair, crossed band bits at the bank, a missing via in the pair's layout, and a temperature step in kelvin in the model) |
 | `layout/` | `core.py`, which draws the four cells, `merge.py`, which merges the extracted fingers, and `plot.py` for the cell pictures |
-| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings, one configuration for each drawn cell, and `pending` |
+| `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings and ff_hot_low, one configuration for each drawn cell, and `pending` |
 | `doc/` | the datasheet, the design review, design notes and plots |
 
 The datasheet is `doc/datasheet.rst`, and the design review table is `doc/design_review.rst`.
