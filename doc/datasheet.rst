@@ -61,14 +61,17 @@ Tuning
 .. image:: plots/tuning.png
 
 The curves are from the ``tuning`` bench at the four corners (``signoff run signoff/snavel.toml``,
-extracted core, drawn by ``make plots``). VT runs from 0.1 to 1.1 V and draws no DC current. The
-tuning gain is negative, so the frequency falls as VT rises, and your phase detector or charge pump
-must be wired for that sign. The varactor's common node follows VT through 400 ohm, so the tuning
+extracted core, drawn by ``make plots``), which runs every code at eight VT points: 0.1, 0.2, 0.3,
+0.45, 0.6, 0.75, 0.9 and 1.1 V. VT runs from 0.1 to 1.1 V and draws no DC current. The tuning gain
+is negative, so the frequency falls as VT rises, and your phase detector or charge pump must be
+wired for that sign. The varactor's common node follows VT through about 130 ohm, so the tuning
 port is wideband.
 
-Two bits select one of four overlapping bands. Code 2 is the nominal band, whose frequency at
-VT 0.6 V lies nearest 2.5 GHz at tt. The table gives each band at tt from the transistor runs of
-the model bench (``signoff sim signoff/snavel.toml model --corner tt``, extracted core, 27 C).
+Two bits select one of four overlapping bands. Code 2 at VT 0.6 V is the nominal setting, at which
+the specification's frequency, start-up and phase-noise rows are judged. At tt the band-select of
+the TC rows finds 2.5 GHz in code 1 near VT 0.76 V (see `Temperature`_). The table gives each band
+at tt from the transistor runs of the model bench (``signoff sim signoff/snavel.toml model
+--corner tt``, extracted core, 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -82,35 +85,95 @@ the model bench (``signoff sim signoff/snavel.toml model --corner tt``, extracte
    * - 0
      - 0
      - 0
-     - 2.800
-     - 2.745
-     - 2.541
+     - 2.753
+     - 2.687
+     - 2.487
    * - 1
      - 0
      - 1
-     - 2.641
-     - 2.594
-     - 2.419
+     - 2.601
+     - 2.545
+     - 2.371
    * - 2
      - 1
      - 0
-     - 2.506
-     - 2.467
-     - 2.316
+     - 2.469
+     - 2.420
+     - 2.270
    * - 3
      - 1
      - 1
-     - 2.392
-     - 2.357
-     - 2.223
+     - 2.359
+     - 2.316
+     - 2.182
 
 Each band is flat near VT 0.1 V, where both varactor devices sit at the bottom of the PMOS
 depletion valley, and grows steeper toward VT 1.1 V, where the B devices' accumulation edge takes
-over. At the nominal setting (code 2, VT 0.6 V) the tuning gain is -204 MHz/V at tt and -177 to
--237 MHz/V over the corners (``pn`` bench, 25 mV either side of VT 0.6 V, ``signoff run
-signoff/snavel.toml``, extracted core). Every band falls at every step of the ``tuning`` bench
-(VT 0.1, 0.35, 0.6, 0.85 and 1.1 V) at the four corners, by at least 3.07 MHz (ff_cold). At fast
-devices, 1.08 V and 105 C the bottom of each band rises instead (see `Crossings`_).
+over. At the nominal setting the tuning gain is -214 MHz/V at tt and -201 to -230 MHz/V over the
+corners (``pn`` bench, 25 mV either side of VT 0.6 V, ``signoff run signoff/snavel.toml``,
+extracted core). Every band falls at every step of the ``tuning`` bench at every corner and every
+crossing, by at least 3.20 MHz over the four corners (ss_hot, S) and 3.01 MHz over the crossings
+(ss_cold_high, X). The smallest fall is always the first step, from VT 0.1 to 0.2 V, where each
+band is flattest.
+
+Adjacent bands overlap by at least 77.6 MHz over the whole VT range (``cover_overlap``, ss_hot,
+S). A charge pump on a 1.08 V supply reaches only about VT 0.2 to 0.9 V, and inside that window
+the overlap is far smaller, because each band is flattest in its bottom 0.2 V. The ``tuning``
+bench prints it as ``overlap_pump_mhz``, a figure and not a row. The design aims at 21 MHz there,
+twice the drift of a 40 ppm/C tank over 0 to 105 C, and meets that aim only at ff_hot_low. The
+slow corners fall short (7.3 MHz at ss_hot and 9.6 MHz at ss_cold). At ss_cold_high codes 1 and 2
+leave a gap of 1.5 MHz inside the window (the window is that of a pump on 1.08 V, and that
+crossing runs at 1.32 V). If your charge pump cannot drive VT close to 0.1 and 1.1 V, your band
+search must allow for these figures.
+
+.. list-table:: Monotonicity and overlap of the bands, ``tuning`` bench, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Smallest fall, MHz
+     - Overlap over VT 0.1 to 1.1 V, MHz
+     - Overlap over VT 0.2 to 0.9 V, MHz
+     - Run
+   * - tt
+     - 3.21
+     - 88.7
+     - 13.0
+     - S
+   * - ss_hot
+     - 3.20
+     - 77.6
+     - 7.3
+     - S
+   * - ss_cold
+     - 3.21
+     - 85.3
+     - 9.6
+     - S
+   * - ff_cold
+     - 3.22
+     - 92.5
+     - 14.9
+     - S
+   * - ss_bcs
+     - 3.06
+     - 88.4
+     - 12.6
+     - SC, X
+   * - ff_wcs
+     - 3.39
+     - 87.1
+     - 11.0
+     - SC, X
+   * - ff_hot_low
+     - 3.47
+     - 98.0
+     - 26.5
+     - SC, X
+   * - ss_cold_high
+     - 3.01
+     - 76.6
+     - -1.5 (codes 1 and 2)
+     - X
 
 Corners and runs
 ----------------
@@ -145,9 +208,10 @@ Corners and runs
      - best case
 
 The TC rows run at 1.2 V at tt, ss_hot and ff_cold, and each sweeps 0 to 105 C itself. The
-passive crossings ss_bcs (slow devices, 1.2 V, 27 C, resistors and capacitors best case) and
-ff_wcs (fast devices, 1.2 V, 27 C, worst case) belong to the project's own configuration
-``signoff/crossings.toml``.
+project's own configuration ``signoff/crossings.toml`` adds three crossings: ss_bcs (slow devices,
+1.2 V, 27 C, resistors and capacitors best case), ff_wcs (fast devices, 1.2 V, 27 C, worst case)
+and ff_hot_low (fast devices, 1.08 V, 105 C, best case). ``make crossings`` runs these three and
+ss_cold_high (slow devices, 1.32 V, 0 C, worst case).
 
 Every figure in this datasheet names its run by one of the keys below. The extracted view is the
 pair, varactor, bank and tail as drawn by ``layout/core.py`` and extracted by Magic (capacitance
@@ -165,7 +229,7 @@ in its value tables, because the buffer has no layout.
      - ``signoff run signoff/snavel.toml``, the last sign-off run recorded in the repository
      - extracted
    * - SC
-     - ``signoff run signoff/crossings.toml``
+     - ``signoff run signoff/crossings.toml`` at ss_bcs, ff_wcs and ff_hot_low
      - extracted
    * - SB
      - ``signoff run signoff/CELL.toml`` for each drawn cell
@@ -185,15 +249,16 @@ in its value tables, because the buffer has no layout.
      - ``make supply``, recorded in ``doc/supply_tt.txt``
      - extracted
    * - MC
-     - ``make mc``, recorded in ``doc/mc_ss_hot.txt``
+     - ``make mc``, 200 samples at ss_hot with code 3 and VT 1.1 V (``MC_SETTING``), recorded in
+       ``doc/mc_ss_hot.txt``
      - schematic
    * - X
-     - ``make crossings``, recorded in ``doc/crossings.txt``
+     - ``make crossings`` at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high, recorded in
+       ``doc/crossings.txt``
      - extracted
    * - ST
-     - ``signoff sim signoff/snavel.toml startup_settings --corner CORNER --samples 0`` at tt,
-       ss_hot, ss_cold and ff_cold, and ``signoff sim benches/crossings.toml startup_settings
-       --corner CORNER --samples 0`` at the four crossings
+     - the ``startup_settings`` bench's log of each setting, from run S at tt, ss_hot, ss_cold and
+       ff_cold, from run SC at ss_bcs, ff_wcs and ff_hot_low, and from run X at ss_cold_high
      - extracted
 
 Electrical characteristics
@@ -214,88 +279,88 @@ cell is a corner at which the row is not judged.
      - Run
    * - Frequency at the nominal setting (code 2, VT 0.6 V), GHz (``function_tt``, ``function``)
      - 2.3 to 2.7
-     - 2.467
-     - 2.461
-     - 2.469
-     - 2.476
+     - 2.421
+     - 2.394
+     - 2.401
+     - 2.449
      - S
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, mV
        (``startup``)
      - at least 200
-     - 396
-     - 297
+     - 380
+     - 278
+     - 404
      - 432
-     - 441
      - S
    * - Same, every one of 30 mismatch seeds, smallest, mV (``startup_mismatch``)
      - at least 180
      -
-     - 294 (S), 257 (MS)
+     - 275 (S), 263 (MS)
      -
      -
      - S, MS
    * - Tank swing, single-ended peak, any band, mV (``swing``)
      - at most 300
-     - 241
-     - 195
-     - 262
-     - 263
+     - 245
+     - 210
+     - 276
+     - 261
      - S
    * - Largest MOS gate or drain voltage, V (``stress``)
      - at most 1.65
-     - 1.41
-     - 1.27
-     - 1.32
-     - 1.55
+     - 1.42
+     - 1.28
+     - 1.33
+     - 1.54
      - S
    * - Lowest frequency (code 3, VT 1.1 V), GHz (``cover_low``)
      - at most 2.3
+     - 2.182
+     - 2.149
+     - 2.149
      - 2.223
-     - 2.202
-     - 2.203
-     - 2.252
      - S
    * - Highest frequency (code 0, VT 0.1 V), GHz (``cover_high``)
      - at least 2.7
-     - 2.800
-     - 2.842
-     - 2.840
-     - 2.769
+     - 2.753
+     - 2.759
+     - 2.759
+     - 2.754
      - S
    * - Smallest sub-band overlap, MHz (``cover_overlap``)
      - at least 1
-     - 76.5
-     - 70.5
-     - 77.0
-     - 73.8
+     - 88.7
+     - 77.6
+     - 85.3
+     - 92.5
      - S
    * - Frequency TC at the setting nearest 2.5 GHz, 0 to 105 C, 1.2 V, ppm/C (``tc``)
      - at most 40
-     - 11.5
-     - 4.7
+     - 7.1
+     - 20.9
      -
-     - 10.1
-     - S, TC
+     - 11.2
+     - S
    * - Same, stretch (``tc_stretch``)
      - at most 15
-     - 11.5
-     - 4.7
+     - 7.1
+     - 20.9, missed
      -
-     - 10.1
-     - S, TC
+     - 11.2
+     - S
    * - Phase noise at 1 MHz, nominal setting, estimate, dBc/Hz (``phase_noise``)
      - at most -110
      - -116.4
      - -113.2
-     - -117.2
-     - -117.7
+     - -117.3
+     - -117.5
      - S
    * - Same, stretch (``phase_noise_stretch``)
      - at most -118
      - -116.4, missed
      - -113.2, missed
-     - -117.2, missed
-     - -117.7, missed
+     - -117.3, missed
+     - -117.5, missed
      - S
    * - Supply power, reference included, mW (``power``)
      - at most 9.6
@@ -306,10 +371,10 @@ cell is a corner at which the row is not judged.
      - S
    * - Model frequency error against the extracted core, % (``model``)
      - at most 0.5
-     - 0.167
-     - 0.070
-     - 0.091
-     - 0.212
+     - 0.086
+     - 0.057
+     - 0.047
+     - 0.125
      - M
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
@@ -320,10 +385,10 @@ cell is a corner at which the row is not judged.
      - S
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
-     - 105.8
-     - 96.5 (TC)
+     - 74.8
+     - 59.6 (TC)
      -
-     - 109.1 (TC)
+     - 79.5 (TC)
      - S, TC
 
 The rows of the project's own configuration ``signoff/snavel.toml``:
@@ -338,53 +403,101 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
      - ss_cold
      - ff_cold
      - Run
-   * - Smallest fall of frequency between adjacent VT points, every code, MHz
-       (``tuning_monotonic``)
+   * - Smallest fall of frequency between adjacent VT points of the ``tuning`` bench (eight from
+       0.1 to 1.1 V), every code, MHz (``tuning_monotonic``)
      - at least 0
-     - 4.46
-     - 5.01
-     - 4.78
-     - 3.07
+     - 3.21
+     - 3.20
+     - 3.21
+     - 3.22
      - S
    * - Worst TC of code 2 at VT 0.35, 0.6 and 0.85 V, 1.2 V, ppm/C (``tc_window``)
      - at most 40
-     - 16.5 (11.7, 16.5, 11.3)
+     - 17.5 (15.5, 17.5, 10.9)
      -
      -
      -
      - S
    * - The model's smallest fall from one code to the next at the same VT, MHz (``band_order``)
      - at least 0
-     - 92.2
-     - 102.4, not judged
-     - 100.7, not judged
-     - 83.8, not judged
+     - 87.7
+     - 95.1, not judged
+     - 93.7, not judged
+     - 81.4, not judged
      - M
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
        at VT 0.1 and 1.1 V, mV (``startup_settings``)
      - at least 200
-     - 276.0
-     - 220.3
-     - 312.9
-     - 289.7
+     - 305.2
+     - no figure, open
+     - 322.0
+     - 336.6
      - ST
    * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
        (``startup_settings_time``)
      - at most 50
-     - 25.7
-     - 43.6
-     - 28.2
-     - 21.6
+     - 26.1
+     - no figure, open
+     - 29.4
+     - 20.9
      - ST
 
-Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 21.8,
-31.0, 24.9 and 18.3 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT
-the smallest peak is at code 1 with VT 1.1 V at every corner, and the latest start is at code 1 or
-code 3 with VT 1.1 V (ST). The design note "Start-up away from the nominal setting" gives each
-corner's settings.
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 22.0, 32.6, 25.1 and
+18.3 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT, code 3 with
+VT 1.1 V starts last at every corner and crossing, and it also gives the smallest peak everywhere
+except at ff_cold and ss_bcs, where code 1 with VT 1.1 V does (ST).
 
-The rows of ``signoff/crossings.toml`` at the passive crossings (SC, with the same figures from
-X):
+At ss_hot the ``startup_settings`` bench gives no figure, so both of its rows are open items
+(``signoff/pending``). Code 3 with VT 1.1 V holds 200 mV from 48.00 ns, with a smallest peak of
+208.0 mV from 50 ns, but VT still moves 0.538 mV in the 50 to 70 ns window, and the bench trusts
+no reading in which VT moves more than 0.5 mV. The supply step pulls VT down, and as it recovers
+the late oscillation pulls it again inside the window. Lowering the common node's resistor from
+about 400 to about 130 ohm took this from 0.586 to 0.538 mV, which is not enough. Every other
+setting holds 200 mV by 39.1 ns at the latest. The design note "Start-up away from the nominal
+setting" (``doc/notes/startup_settings.rst``) gives the runs behind this.
+
+.. list-table:: Start-up at every setting at ss_hot (ST)
+   :header-rows: 1
+
+   * - Code
+     - VT, V
+     - Smallest peak from 50 ns, mV
+     - Holds 200 mV from, ns
+   * - 0
+     - 0.1
+     - 335.79
+     - 26.776
+   * - 0
+     - 1.1
+     - 275.82
+     - 31.995
+   * - 1
+     - 0.1
+     - 285.05
+     - 29.813
+   * - 1
+     - 1.1
+     - 237.03
+     - 37.533
+   * - 2
+     - 0.1
+     - 289.05
+     - 31.052
+   * - 2
+     - 1.1
+     - 241.35
+     - 39.065
+   * - 3
+     - 0.1
+     - 251.69
+     - 35.707
+   * - 3
+     - 1.1
+     - 208.0, no figure (VT moves 0.538 mV in the window)
+     - 48.00, no figure
+
+The rows of ``signoff/crossings.toml`` at its three crossings (SC). ``make crossings`` gives the
+same figures (X), except the TC at ff_hot_low (see below).
 
 .. list-table::
    :header-rows: 1
@@ -393,35 +506,56 @@ X):
      - Limit
      - ss_bcs
      - ff_wcs
+     - ff_hot_low
    * - Buffer output from 50 ns after the supply step, mV (``crossing_startup``)
      - at least 200
-     - 421
-     - 377
+     - 400
+     - 366
+     - 293
    * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
        (``crossing_startup_settings``, ST)
      - at least 200
-     - 283.2
-     - 272.8
+     - 316.2
+     - 292.1
+     - 230.0
    * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
      - at most 50
      - 23.1
-     - 28.5
+     - 29.2
+     - 36.1
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
-     - 4.6 (code 2, VT 0.757 V)
-     - 32.1 (code 1, VT 0.748 V)
+     - 9.1 (code 2, VT 0.446 V)
+     - 39.2 (code 1, VT 0.606 V)
+     - 9.7 (code 1, VT 0.818 V, 1.08 V)
    * - Lowest frequency, GHz (``crossing_cover_low``)
      - at most 2.3
-     - 2.291
-     - 2.164
+     - 2.242
+     - 2.132
+     - 2.218
    * - Highest frequency, GHz (``crossing_cover_high``)
      - at least 2.7
-     - 2.847
-     - 2.756
+     - 2.781
+     - 2.732
+     - 2.763
    * - Smallest sub-band overlap, MHz (``crossing_cover_overlap``)
      - at least 1
-     - 81.7
-     - 69.2
+     - 88.4
+     - 87.1
+     - 98.0
+   * - Smallest fall of frequency between adjacent VT points, every code, MHz
+       (``crossing_monotonic``)
+     - at least 0
+     - 3.06
+     - 3.39
+     - 3.47
+
+The TC bench of ``crossing_tc`` runs at the crossing's own supply, so at ff_hot_low it runs at
+1.08 V, while ``make crossings`` runs it at 1.2 V, where it repeats the ff_cold setting (11.2 ppm/C,
+X). At ff_wcs the TC keeps 0.8 ppm/C of the row's 40 ppm/C. The design aimed at 20 ppm/C there and
+does not reach it. At ff_wcs the frequency falls with heat at every setting and falls faster above
+79 C, and a what-if on the schematic with the tracking divider replaced by an ideal linear bias
+gave no better than about 25 ppm/C (``doc/notes/tuning_fold.rst``).
 
 Each drawn cell has its own configuration, which checks the kit's DRC deck (no violation),
 Magic and Netgen's LVS (match) and Magic's extraction, and judges one row of the block alone on
@@ -445,11 +579,11 @@ the extracted cell at tt, ss_hot and ff_cold (SB). Only the worst figure of each
    * - bank
      - Q a side at 2.5 GHz, both bits on, tt only (``bank_q``)
      - at least 40
-     - 40.5 at tt
+     - 48.0 at tt
    * - varactor
      - smallest Q a side at 2.5 GHz over VT (``varactor_q``)
      - at least 40
-     - 524 at ss_hot
+     - 825 at ss_hot
 
 Temperature
 -----------
@@ -462,11 +596,11 @@ then sweeps 0, 27, 53, 79 and 105 C at that setting and takes the box TC, the sp
 frequency over the range divided by the frequency at 27 C and by the 105 C span. The single-PMOS
 tank (``tc_single``) is the same tank with one schematic PMOS a side in place of the varactor,
 DC-coupled to the tank with no tracking bias, and of about the same span as the drawn varactor
-(0.65 pF a side, ``varactor_q`` bench at tt, SB). It is judged by the same method. The figures
-below are from run TC. Run S gave the same TC at every corner, and the same single-PMOS TC at tt,
-its only corner for that figure.
+(0.64 pF a side, ``varactor_q`` bench at tt, SB). It is judged by the same method. Run S judges
+the compensated tank at every TC corner and the single-PMOS tank at tt. The single-PMOS figures
+at ss_hot and ff_cold come from run TC.
 
-.. list-table:: Frequency shift from 27 C at 1.2 V, ppm (TC)
+.. list-table:: Frequency shift from 27 C at 1.2 V, ppm
    :header-rows: 1
 
    * - Tank, corner
@@ -476,57 +610,66 @@ its only corner for that figure.
      - 79 C
      - 105 C
      - Box TC, ppm/C
+     - Run
    * - compensated, tt
-     - code 2, VT 0.361 V
-     - -261
-     - -100
-     - -504
-     - -1210
-     - 11.5
+     - code 1, VT 0.760 V
+     - -28
+     - 1
+     - -106
+     - -740
+     - 7.1
+     - S
    * - single PMOS, tt
-     - code 3, VT 0.474 V
-     - 2277
-     - -2634
-     - -5604
-     - -8833
-     - 105.8
+     - code 3, VT 0.555 V
+     - 1510
+     - -1842
+     - -3976
+     - -6341
+     - 74.8
+     - S
    * - compensated, ss_hot
-     - code 1, VT 0.902 V
-     - 117
-     - -102
-     - -212
-     - -375
-     - 4.7
+     - code 1, VT 0.715 V
+     - 436
+     - -419
+     - -879
+     - -1762
+     - 20.9
+     - S
    * - single PMOS, ss_hot
-     - code 3, VT 0.533 V
-     - 1995
-     - -2355
-     - -5083
-     - -8136
-     - 96.5
+     - code 3, VT 0.645 V
+     - 1178
+     - -1443
+     - -3145
+     - -5081
+     - 59.6
+     - TC
    * - compensated, ff_cold
-     - code 2, VT 0.439 V
-     - -558
-     - 104
-     - -194
-     - -961
-     - 10.1
+     - code 1, VT 0.827 V
+     - -567
+     - 445
+     - 613
+     - -61
+     - 11.2
+     - S
    * - single PMOS, ff_cold
-     - code 3, VT 0.425 V
-     - 2376
-     - -2759
-     - -5824
-     - -9085
-     - 109.1
+     - code 3, VT 0.490 V
+     - 1567
+     - -1985
+     - -4279
+     - -6779
+     - 79.5
+     - TC
 
-The compensation cuts the TC by a factor of 9 to 21. The compensated tank's frequency stays
-within 1210 ppm (3.0 MHz) of its 27 C value over the whole range at every corner, which the loop
-takes up with about 15 mV of VT at the nominal tuning gain.
+At tt the compensation cuts the TC by a factor of 11. The compensated tank's frequency stays
+within 1762 ppm (4.4 MHz, at ss_hot and 105 C) of its 27 C value over the whole range at every
+corner, which the loop takes up with about 20 mV of VT at that corner's tuning gain. At ss_hot the
+frequency falls faster as the die heats, and the TC of 20.9 ppm/C misses the stretch figure of
+15 ppm/C.
 
-Across the nominal band's middle at tt (code 2, ``tc_window`` bench at 1.2 V, S) the TC is 11.7,
-16.5 and 11.3 ppm/C at VT 0.35, 0.6 and 0.85 V. At tt the ``tc`` bench gives 12.4 ppm/C at 1.08 V
-(code 2, VT 0.413 V) and 3.8 ppm/C at 1.32 V (code 1, VT 0.911 V), and across the nominal band's
-middle at most 18.3 ppm/C at 1.14 V and 15.2 ppm/C at 1.26 V (SU). These supply points are
+Across the nominal band's middle at tt (code 2, ``tc_window`` bench at 1.2 V, S) the TC is 15.5,
+17.5 and 10.9 ppm/C at VT 0.35, 0.6 and 0.85 V. At tt the ``tc`` bench gives 8.2 ppm/C at 1.08 V
+(code 1, VT 0.755 V) and 5.6 ppm/C at 1.32 V (code 1, VT 0.772 V), and across the nominal band's
+middle at most 18.0 ppm/C at 1.14 V and 17.8 ppm/C at 1.26 V (SU). These supply points are
 figures, not rows.
 
 The coil's series resistance rises 0.3 %/C, so its Q falls from about 10.9 at 0 C to 8.1 at
@@ -535,20 +678,25 @@ of f0 sqrt(1 - 1/Q^2), because the amplitude falls with the Q and moves the vara
 large-signal capacitance (``doc/notes/tracking_bias.rst``). The kit's PMOS gains capacitance
 with heat at both edges of its depletion valley (``doc/notes/varactor_tc.rst`` and
 ``plots/pmos_cv.png``). In the head-to-tail wiring both drifts act like one bias error of about
-0.75 mV/K, so the varactor's coupled nodes are biased from an rhigh over rsil divider that rises
-0.74 mV/K against the common node. The coil's share is carried by the bank's fixed part, a PMOS
-in strong inversion whose gate rises about 0.9 mV/K from a divider whose level and slope hold at
-every resistor corner.
+0.75 mV/K, so the varactor's coupled nodes are biased from an rhigh over rsil divider against the
+common node. It sits at 13.7 % of VDD (0.165 V at 1.2 V and 27 C) and rises 0.81 mV/K at tt, with
+0.184 V and 0.89 mV/K at resistors bcs and 0.152 V and 0.77 mV/K at wcs. The slope sits a little
+above the edges' drift, because at fast devices the frequency falls faster above 79 C. The coil's
+share is carried by the bank's fixed part, a PMOS of 720 um a side in strong inversion. Its gate
+sits at 0.382 V at 1.2 V and 27 C and rises 1.41 mV/K at tt, with 0.418 V and 1.47 mV/K at bcs
+and 0.358 V and 1.38 mV/K at wcs. The divider's top leg is all rhigh over an rsil bottom leg,
+which gives the steepest slope that the kit's resistors allow at that level.
 
 Supply pushing
 --------------
 
-The varactor's coupled nodes are biased at 12 % of VDD, so the supply moves the varactor's bias
-only a little. At the nominal setting the DC supply pushing is -9.5 MHz/V at tt (2.4674 GHz at
-1.14 V and 2.4663 GHz at 1.26 V, code 2 at VT 0.6 V, powered starts of the ``tc_window`` bench,
-SU), against a tuning gain of -204 MHz/V. The tail's cascoded mirror sets the amplitude, so
-supply rejection is claimed for the amplitude only. The pushing by supply ripple above the
-coupled nodes' bias corner was not run.
+The varactor's coupled nodes are biased at 13.7 % of VDD, so the supply moves the varactor's bias
+only a little. At the nominal setting the DC supply pushing is +8.6 MHz/V at tt (2.4202 GHz at
+1.14 V and 2.4212 GHz at 1.26 V, code 2 at VT 0.6 V, powered starts of the ``tc_window`` bench,
+SU). Note that the pushing is positive, so the frequency rises with VDD, while it falls as VT
+rises (tuning gain -214 MHz/V at tt, S). The tail's cascoded mirror sets the amplitude, so supply
+rejection is claimed for the amplitude only. The pushing by supply ripple above the coupled
+nodes' bias corner was not run.
 
 Phase noise
 -----------
@@ -565,9 +713,9 @@ puts them into Leeson's expression. The open-loop tank resonates higher than the
 because the held gates no longer load it, so the carrier frequency is taken from the transient.
 
 The second term is the FM caused by the resistors that bias the varactor: the 1 kohm VT source,
-the common node's 400 ohm feed and the coupled nodes' bias. Their noise is taken from a .noise
-run of the tuning variable (the coupled nodes' common mode less the common node) in the open-loop
-core and converted to phase noise as K^2 S / (2 df^2), with the tuning gain K taken from
+the common node's feed of about 130 ohm and the coupled nodes' bias. Their noise is taken from a
+.noise run of the tuning variable (the coupled nodes' common mode less the common node) in the
+open-loop core and converted to phase noise as K^2 S / (2 df^2), with the tuning gain K taken from
 transients 25 mV either side of the nominal VT.
 
 The estimate has known limits. Leeson's expression takes the noise factor and the flicker corner
@@ -586,24 +734,24 @@ source adds its noise through the same tuning gain.
      - Tuning gain, MHz/V
    * - tt
      - -117.5
-     - -123.1
+     - -123.0
      - -116.4
-     - -204
+     - -214
    * - ss_hot
-     - -114.1
-     - -120.7
+     - -113.9
+     - -121.4
      - -113.2
-     - -237
+     - -230
    * - ss_cold
-     - -118.5
-     - -123.1
-     - -117.2
-     - -217
+     - -118.4
+     - -123.7
+     - -117.3
+     - -214
    * - ff_cold
      - -118.8
-     - -124.4
-     - -117.7
-     - -177
+     - -123.5
+     - -117.5
+     - -201
 
 The specification's -110 dBc/Hz holds at every corner, and its stretch figure of -118 dBc/Hz is
 missed at every corner.
@@ -613,36 +761,46 @@ Power
 
 The IP draws 5.70 mW at tt from 1.2 V with the reference current included (``startup`` bench,
 settled, S). Power at the other corners is not a row, and its figures from run S are not
-recorded. At the four crossings it reads 5.14 to 6.29 mW (X).
+recorded. At the four crossings it reads 5.18 to 6.27 mW (X).
 
 Mismatch
 --------
 
-``make mc`` ran 200 fixed mismatch samples of the start-up bench at ss_hot on the schematic, as
-the specification names for this row. All 200 reached the 180 mV row, with buffer output peaks
-from 255.2 to 262.7 mV (MC). The schematic is sized for the extracted core, so it oscillates about
-6 % lower and with less amplitude than the drawn circuit (2.308 GHz at the nominal setting at
-ss_hot, MS). The row's 30 samples are also judged on the extracted core by run S (294 mV smallest).
+The specification's mismatch row (``startup_mismatch``) starts 30 fixed mismatch seeds at the
+nominal setting at ss_hot and names schematic transistors. Run S judges it on the extracted core,
+where the seeds give 275.46 to 281.53 mV. ``make test`` also runs the 30 seeds on the schematic
+(MS), and there every seed now gives a value, 263.19 to 267.5 mV. When the common node was fed
+through 400 ohm, 7 of the 30 schematic seeds gave no value, because the frequency in the 50 to
+70 ns window still differed by 20.0 to 21.9 ppm between the window's halves against the bench's
+20 ppm. With about 130 ohm every seed settles in time (``doc/notes/common_node_settling.rst``).
+Without mismatch the schematic gives 265.3 mV at 2.353 GHz at the nominal setting at ss_hot (MS),
+against 278.2 mV at 2.394 GHz on the extracted core (S), for which its devices are sized.
 
-That record is from the nominal setting. ``make mc`` runs at code 1 with VT 1.1 V, the
-weakest setting of the ``startup_settings`` bench at ss_hot, unless you set ``MC_SETTING`` (for
-example ``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting), and a sample
-that gives no value counts as failing. The schematic starts late at VT 1.1 V at ss_hot, so that
-run is an open item (see the design note "Start-up away from the nominal setting").
+``make mc`` runs 200 mismatch samples of the start-up bench at ss_hot on the schematic at one
+setting, by default code 3 with VT 1.1 V (``MC_SETTING``), the latest start of the
+``startup_settings`` bench. No sample gave a value there (MC), because the schematic has not
+settled by 50 ns at that setting. The buffer's smallest peak from 50 ns is 52 to 144 mV (median
+83 mV), and VT moves by 0.53 to 0.69 mV in the window. The extracted core itself holds 200 mV
+there only from 48.00 ns (see `Electrical characteristics`_). This is an open item
+(``mc_setting`` in ``signoff/pending``). You can run another setting with, for example,
+``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting. A sample that gives no
+value counts as failing.
 
 Crossings
 ---------
 
 ``make crossings`` ran every bench that judges a row, the drawn blocks' own benches included, at
-the crossings of the ranges (X). Start-up, swing, device voltage, cover, phase noise, the TC, the
-filter time constant, the pair's gm, the tail current and the varactor's Q hold at all four. The
-TC bench always runs at 1.2 V and sweeps its own temperature, so at the last two crossings it
-repeats the ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only,
-reads 34.2 to 40.9 at the crossings.
+the crossings of the ranges (X). Start-up at the nominal setting and at every setting, swing,
+device voltage, cover, monotonic tuning, phase noise, the TC, the filter time constant, the
+model's error, the pair's gm, the tail current and the varactor's Q hold at all four. The TC bench
+always runs at 1.2 V and sweeps its own temperature, so at the last two crossings it repeats the
+ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only, reads 40.8 to
+47.9 at the crossings. The stretch TC of 15 ppm/C is missed at ff_wcs (39.2 ppm/C) and
+ss_cold_high (20.9 ppm/C), and the stretch phase noise at all four.
 
-Start-up over every code at VT 0.1 and 1.1 V (ST) holds at ss_bcs, ff_wcs and ss_cold_high, with
-smallest peaks of 283.2, 272.8 and 315.0 mV and latest starts of 23.1, 28.5 and 24.7 ns. At
-ff_hot_low code 1 with VT 1.1 V settles at 197.3 mV and never holds 200 mV, which is an open item.
+Start-up over every code at VT 0.1 and 1.1 V (ST) holds at all four crossings, with smallest
+peaks of 316.2, 292.1, 230.0 and 334.9 mV and latest starts of 23.1, 29.2, 36.1 and 25.4 ns at
+ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 .. list-table:: Crossings (X)
    :header-rows: 1
@@ -656,49 +814,54 @@ ff_hot_low code 1 with VT 1.1 V settles at 197.3 mV and never holds 200 mV, whic
      - Smallest fall, MHz
      - Phase noise, dBc/Hz
      - TC, ppm/C (code, VT)
-   * - ss, 1.2 V, 27 C, bcs
-     - 2.540
-     - 421
-     - 255
-     - 1.42
-     - 2.291, 2.847
-     - 3.77
-     - -116.3
-     - 4.6 (2, 0.757 V)
-   * - ff, 1.2 V, 27 C, wcs
-     - 2.402
-     - 377
-     - 229
-     - 1.40
-     - 2.164, 2.756
-     - 6.03
-     - -116.7
-     - 32.1 (1, 0.748 V)
-   * - ff, 1.08 V, 105 C, bcs
-     - 2.474
-     - 299
-     - 185
-     - 1.24
-     - 2.246, 2.770
-     - -9.58
-     - -113.6
-     - 10.1 (2, 0.439 V)
-   * - ss, 1.32 V, 0 C, wcs
-     - 2.461
-     - 444
-     - 265
-     - 1.56
-     - 2.203, 2.824
-     - 3.91
-     - -117.5
-     - 4.7 (1, 0.902 V)
+   * - ss_bcs (ss, 1.2 V, 27 C, bcs)
+     - 2.479
+     - 400
+     - 243
+     - 1.41
+     - 2.242, 2.781
+     - 3.06
+     - -116.4
+     - 9.1 (2, 0.446 V)
+   * - ff_wcs (ff, 1.2 V, 27 C, wcs)
+     - 2.371
+     - 366
+     - 248
+     - 1.43
+     - 2.132, 2.732
+     - 3.39
+     - -116.5
+     - 39.2 (1, 0.606 V)
+   * - ff_hot_low (ff, 1.08 V, 105 C, bcs)
+     - 2.448
+     - 293
+     - 196
+     - 1.26
+     - 2.218, 2.763
+     - 3.47
+     - -113.5
+     - 11.2 (1, 0.827 V)
+   * - ss_cold_high (ss, 1.32 V, 0 C, wcs)
+     - 2.400
+     - 419
+     - 272
+     - 1.57
+     - 2.153, 2.751
+     - 3.01
+     - -117.6
+     - 20.9 (1, 0.715 V)
 
-At fast devices, 1.08 V and 105 C every band rises by up to 9.6 MHz from VT 0.1 to 0.35 V before
-it falls, so the tuning curve is not monotonic at the bottom of VT there. If your PLL can meet
-that case, keep VT above 0.35 V when you select a band. The case is open (``signoff/pending``,
-``doc/notes/tracking_bias.rst``). Across the nominal band's middle (code 2, VT 0.35, 0.6 and
-0.85 V, ``tc_window`` bench at 1.2 V) the worst TC is 10.2 ppm/C at ss with bcs and 35.7 ppm/C at
-ff with wcs (X).
+At ff_hot_low every band falls at every step of the ``tuning`` bench, by at least 3.47 MHz, and
+the smallest fall is the first step from VT 0.1 V (SC, X). The B devices' strips sit on VSS, so
+no inversion channel forms in them, and the bottom of VT no longer folds there
+(``doc/notes/tuning_fold.rst``). You can select a band at any VT from 0.1 to 1.1 V.
+
+Across the nominal band's middle (code 2, VT 0.35, 0.6 and 0.85 V, ``tc_window`` bench at 1.2 V)
+the worst TC is 21.2 ppm/C at ss_bcs, 10.1 ppm/C at ff_hot_low and 27.0 ppm/C at ss_cold_high
+(X). At ff_wcs it is 32.4, 44.8 and 45.0 ppm/C, over the 40 ppm/C that the ``tc_window`` row sets
+at tt. That row is judged at tt only, so this is a figure and not a failed row, but if your PLL
+holds code 2 near VT 0.6 V at fast devices with worst-case passives, expect up to 45 ppm/C. The
+setting that the band-select picks at ff_wcs (code 1, VT 0.606 V) gives 39.2 ppm/C.
 
 Layout
 ------
@@ -721,10 +884,10 @@ and the buffer stay schematic.
      - 293.7
    * - bank
      - 6251
-     - 357.5
+     - 364.5
    * - varactor
-     - 31704
-     - 1043.3
+     - 32426
+     - 1269.6
 
 The pair is a cross-quad of two rows of 20 fingers (10 um by 0.13 um) with a dummy at each row's
 end.
@@ -742,6 +905,8 @@ The bank mirrors its P and N halves about the vertical axis.
 
 The varactor also mirrors its halves. Its coupling capacitors (two MIMs a side) lie along the top
 with the tank on their bottom plates, and its B and A devices lie under them in five rows a side.
+Each B row has its n-tap apart from its strips, and the strips have their own Metal2 bar, which
+four straps a side carry to the VSS track.
 
 .. image:: plots/layout_varactor.png
 
@@ -767,7 +932,7 @@ VCO", section 3 (Temperature compensation) and section 4 (VCO design, the NMOS-o
      - Reason
    * - Tuning from -0.6 to 0.6 V
      - VT from 0.1 to 1.1 V at a 1.2 V supply, with the common node following VT through
-       400 ohm and the frequency falling as VT rises
+       about 130 ohm and the frequency falling as VT rises
      - A PLL's charge pump works between the rails.
    * - No tail source
      - Cascoded NMOS tail, 10:1 from a 250 uA reference, with an rppd/cap_cmim filter
@@ -777,14 +942,23 @@ VCO", section 3 (Temperature compensation) and section 4 (VCO design, the NMOS-o
        through 11 pF of cap_cmim a side
      - The B devices' accumulation edge gives the wide part of the tuning range, and the
        coupling lets the varactor take its own bias.
+   * - B devices with drain, source and well on the tank side
+     - B devices with their wells on the coupled nodes and their strips (drain and source) on VSS
+     - The gate never goes below VSS, so no inversion channel can form in them. With the strips
+       on the well the bands rose from VT 0.1 to 0.2 V at fast devices, 1.08 V and 105 C. The
+       strips' junction to the well is a capacitor from each coupled node to VSS, which lowers
+       the bands by about 1.7 % and costs about 6.5 % of amplitude at ss_hot
+       (``doc/notes/tuning_fold.rst``).
    * - Varactor biased by the tuning voltage alone
-     - Coupled nodes biased at 12 % of VDD, rising 0.74 mV/K from an rhigh over rsil divider,
-       with a power-up precharge from a replica of the divider
+     - Coupled nodes biased at 13.7 % of VDD (0.165 V at 1.2 V and 27 C), rising 0.81 mV/K from
+       an rhigh over rsil divider, with a power-up precharge from a replica of the divider
      - The kit's PMOS valley edges drift about 0.75 mV/K, which acts like a VT error scaled by
        the tuning gain. Tracking it makes the TC independent of where the setting lands. A bias
-       near VSS keeps the curve monotonic at 1.08 V, and it makes the tuning gain negative.
+       near VSS keeps the top of each band monotonic at 1.08 V, and it makes the tuning gain
+       negative.
    * - Varactor alone compensates
-     - Fixed strong-inversion PMOS whose gate rises about 0.9 mV/K
+     - Fixed strong-inversion PMOS, 720 um a side, whose gate rises about 1.4 mV/K from a divider
+       with an all-rhigh top leg
      - The coil's loss pulls the frequency down by about 57 ppm/C in the whole VCO.
    * - 1 nH coil halves
      - 1 nH from each tank node to the centre tap, Q 10
@@ -793,8 +967,9 @@ VCO", section 3 (Temperature compensation) and section 4 (VCO design, the NMOS-o
      - Two switched cap_cmim bits, four overlapping bands
      - Cover of 2.3 to 2.7 GHz at every corner.
    * - No damping
-     - 4 kohm across the tank, and 0.7 kohm more in codes 0 and 1
-     - Keeps the swing and device voltages inside their rows at the top of each band.
+     - About 6 kohm across the tank, and about 1.3 kohm more in codes 0 and 1
+     - Keeps the swing and device voltages inside their rows at the top of each band. Both were
+       eased when the B devices' strips moved to VSS, to win back start-up amplitude.
 
 Using the model
 ---------------
@@ -852,7 +1027,7 @@ The model bench fits each code's ten coefficients by least squares from 40 power
 runs of the extracted core: every code at VT 0.1, 0.35, 0.6, 0.85 and 1.1 V, at 27 C and at a
 second temperature (the corner's own, or 105 C at a 27 C corner). The amplitude of each code is
 the mean of its runs at 27 C, and ``vcm``, ``isup`` and ``riref`` are means over every run at
-27 C. The card at tt (M) holds amp0 to amp3 of 337, 302, 387 and 348 mV, ``vcm`` 0.624 V,
+27 C. The card at tt (M) holds amp0 to amp3 of 382, 341, 372 and 336 mV, ``vcm`` 0.624 V,
 ``isup`` 4.50 mA and ``riref`` 3.13 kohm.
 
 .. image:: plots/model_tuning.png
@@ -861,10 +1036,10 @@ the mean of its runs at 27 C, and ``vcm``, ``isup`` and ``riref`` are means over
 
 The bench then runs the compiled model at every code and checks it against 16 transistor runs
 that were not fitted: every code at VT 0.225, 0.475, 0.725 and 0.975 V at the corner's
-temperature. The row ``model`` takes the largest error. At tt the errors lie between -0.077 % and
-+0.167 % (code 1, VT 0.975 V). The model's own output gives 2.4666 GHz at the nominal setting
-against 2.467 GHz from the transistors (S), a tuning gain of -199 MHz/V from VT 0.55 to 0.65 V,
-2.2233 to 2.8019 GHz over the codes, and at least 92.2 MHz between adjacent codes (M).
+temperature. The row ``model`` takes the largest error. At tt the errors lie between -0.060 % and
++0.086 % (code 1, VT 0.975 V). The model's own output gives 2.4204 GHz at the nominal setting
+against 2.421 GHz from the transistors (S), a tuning gain of -202 MHz/V from VT 0.55 to 0.65 V,
+2.1823 to 2.7533 GHz over the codes, and at least 87.7 MHz between adjacent codes (M).
 
 .. list-table:: Model frequency error against the extracted core (``model`` row, at most 0.5 %)
    :header-rows: 1
@@ -873,19 +1048,19 @@ against 2.467 GHz from the transistors (S), a tuning gain of -199 MHz/V from VT 
      - Largest error, %
      - Run
    * - tt
-     - 0.167
+     - 0.086 (code 1, VT 0.975 V, 27 C)
      - M
    * - ss_hot
-     - 0.070 (code 1, VT 0.475 V, 105 C)
+     - 0.057 (code 3, VT 0.475 V, 105 C)
      - M
    * - ss_cold
-     - 0.091 (code 1, VT 0.975 V, 0 C)
+     - 0.047 (code 3, VT 0.975 V, 0 C)
      - M
    * - ff_cold
-     - 0.212 (code 1, VT 0.975 V, 0 C)
+     - 0.125 (code 1, VT 0.225 V, 0 C)
      - M
    * - ss_bcs, ff_wcs, ff_hot_low, ss_cold_high
-     - 0.068, 0.269, 0.264, 0.058
+     - 0.048, 0.198, 0.178, 0.036
      - X
 
 The model leaves out the following, and you must not rely on it for them:
@@ -907,5 +1082,5 @@ Not characterised
 The buffer, the coil and the wires between the blocks are not drawn. The following were not
 run: the pushing by supply ripple above the coupled nodes' bias corner, the TC added by a
 reference current that drifts with temperature, the settling of the coupled nodes after a slow
-supply ramp, and start-up at VT inside the range other than the nominal setting's 0.6 V. The open items are
-listed in ``signoff/pending``.
+supply ramp, and start-up at VT inside the range other than the nominal setting's 0.6 V. The open
+items are listed in ``signoff/pending``.

@@ -175,7 +175,8 @@ since been drawn; the datasheet gives the extracted figures.
        the VT source, so VT and the frequency drift for about 20 ns.
      - S
      - The bias resistor was lowered to about 400 ohm, and the powered benches measure from
-       20 to 30 ns.
+       20 to 30 ns. It is now about 130 ohm, so that the schematic's start-up at ss_hot also
+       settles before its window (``doc/notes/common_node_settling.rst``).
      - ``tests/test_vco.py``, every powered bench
    * - F8
      - With lossless kit MOS models the tank Q is set by the coil alone, so the swing at the top

@@ -158,5 +158,5 @@ setting needs a faster start. It stays open in ``signoff/pending``
 
 ``make mc`` now runs at code 3 with VT 1.1 V. On the schematic none of its 200 samples gives a
 value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 52 to 144 mV and VT moves
-by 0.53 to 0.69 mV in the window. The schematic runs lower than the extracted core (2.354 against
-2.395 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.
+by 0.53 to 0.69 mV in the window. The schematic runs lower than the extracted core (2.353 against
+2.394 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.
