@@ -938,7 +938,6 @@ def mos_capacitor(d, risers, s, m0, y0, wf, l, nf, rows, straps, body, gate, bod
     if channel:
         for i in CHANNEL_STRAPS:
             risers.riser(channel, x + step * (i + 1.0), max(channel_bars), width=0.40, vias=channel_bars)
-    return y0 + pitch * (rows - 1) + wf
 
 
 def resistor(d, risers, kind, w, l, pieces, x, ytop, first, second, pitch=None):

@@ -6,8 +6,9 @@
 # devices, and each is a PSP instance evaluated at every time point. Fingers that share model,
 # gate, body, source-drain pair, length and finger width become one device with w the sum, ng
 # the count and as, ad, ps, pd the sums, which is how the kit's model reads a multi-finger
-# transistor, except that a MOS capacitor's diffusion is shared out over its net's fingers. The wiring capacitors are copied unchanged. A device that matches
-# exactly one schematic device by model and nets takes its name, so that benches can probe it.
+# transistor, except that a MOS capacitor's diffusion is shared out over its net's fingers. The
+# wiring capacitors are copied unchanged. A device that matches exactly one schematic device by
+# model and nets takes its name, so that benches can probe it.
 
 import re
 import sys
@@ -67,16 +68,16 @@ def merge(lines):
             out.append(line)
 
     # Magic may put the whole diffusion of a net on one finger anywhere in the cell. Where source and
-    # drain are one net (a MOS capacitor) the fingers are alike, so that net's area and perimeter are
-    # shared out by finger count: with the strips on VSS and the well on the coupled node, the
-    # junction is a real capacitor on each side and must not sit on one side only.
+    # drain are one net (a MOS capacitor), that net's area and perimeter are shared out by width:
+    # with the strips on VSS and the well on the coupled node, the junction is a real capacitor on
+    # each side and must not sit on one side only.
     pooled = defaultdict(lambda: defaultdict(float))
     for key, fingers in groups.items():
         model, _, _, first, second, _, _ = key
         if first != second:
             continue
         for _, values in fingers:
-            pooled[model, first]["fingers"] += 1
+            pooled[model, first]["w"] += number(values["w"])
             pooled[model, first]["a"] += number(values["as"]) + number(values["ad"])
             pooled[model, first]["p"] += number(values["ps"]) + number(values["pd"])
 
@@ -94,7 +95,7 @@ def merge(lines):
             total["pd"] += number(values["ps" if flip else "pd"])
             total["ps"] += number(values["pd" if flip else "ps"])
         if first == second:
-            share = len(fingers) / pooled[model, first]["fingers"]
+            share = number(width) * len(fingers) / pooled[model, first]["w"]
             for side in ("a", "p"):
                 total[f"{side}d"] = total[f"{side}s"] = pooled[model, first][side] * share / 2
         extra = " ".join(f"{k}={v}" for k, v in fingers[0][1].items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps"))

@@ -201,8 +201,8 @@ def tuning():
         bands.append(vco.worst(curve))
         windows.append(vco.worst([points[code, tune] for tune in TUNING_POINTS if PUMP_WINDOW[0] <= tune <= PUMP_WINDOW[1]]))
         steps += [TUNING_SENSE * (later - earlier) for earlier, later in zip(curve[:-1], curve[1:])]
-    print(f"f_low_ghz = {min(bands)[0] / 1e9:.6f}")
-    print(f"f_high_ghz = {max(bands)[1] / 1e9:.6f}")
+    print(f"f_low_ghz = {min(low for low, _ in bands) / 1e9:.6f}")
+    print(f"f_high_ghz = {max(high for _, high in bands) / 1e9:.6f}")
     print(f"overlap_mhz = {smallest_overlap(bands) / 1e6:.3f}")
     print(f"overlap_pump_mhz = {smallest_overlap(windows) / 1e6:.3f}")
     print(f"fall_min_mhz = {vco.worst(steps)[0] / 1e6:.3f}")
