@@ -97,9 +97,14 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 | OpenVAF | compiles the Verilog-A model (`model/snavel_vco.va`) for ngspice |
 | KLayout | draws the core with the kit's PCells (`make layout`), and runs the kit's DRC under `signoff` |
 | Magic and Netgen | extraction and LVS under `signoff` |
-| Python 3 with numpy | the measurement routine in `meas/` and the command benches |
-| pytest | the routine's tests |
-| matplotlib | only for `make cv`, `make plots`, `make model` and `make tc-corners` |
+| Python 3 with its `venv` module | the measurement routine in `meas/`, the command benches and their tests |
+| GNU Make 4.3 or later | the targets below |
+
+You need nothing else prepared. The first `make sim` or `make test` in a fresh clone builds the
+Python environment in `build/venv` with the pinned numpy, pytest and matplotlib of
+`requirements.txt` (pip fetches them, so the first run needs access to the package index), draws
+the cells and extracts them, which takes about two minutes. Later runs reuse all three until
+`requirements.txt`, `layout/core.py` or a cell's netlist changes, and `make clean` removes them.
 
 `make layout` draws the pair, varactor, bank and tail into `build/layout/`, and `make extract`
 extracts each with Magic (capacitance only) and merges its fingers into multi-finger devices for
