@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import vco  # noqa: E402
 from meas.post import IREF, SETTLED_WINDOW, settled_frequency  # noqa: E402
 
-JOBS = 4
+# Set POWERED_JOBS lower when two command benches share the machine's cores.
+JOBS = int(os.environ.get("POWERED_JOBS", "4"))
+REFERENCE_TEMPERATURE = 27.0
 
 DECK = """* Snavel frequency at one setting and temperature
 {header}
@@ -25,7 +27,7 @@ DECK = """* Snavel frequency at one setting and temperature
 set wr_vecnames
 set wr_singlescale
 save v(xdut.tp) v(xdut.tn) v(vt) v(outp) v(outn) v(iref) i(vsup) {bias_nodes}
-tran 1p 30n 0 3p
+{iref}tran 1p 30n 0 3p
 let vtank = v(xdut.tp) - v(xdut.tn)
 let vbuf = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
@@ -46,6 +48,30 @@ XS P N VT VDD VSS varactor_single
 """
 BIAS = {False: ("v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)", "(v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2"),
         True: ("v(xdut.xc.xv.xs.com)", "v(xdut.xc.xv.xs.com)")}
+
+
+def iref_coefficient(bench):
+    """IREF's temperature coefficient in ppm/K, from SIGNOFF_IREF_TC (signoff sim --at iref_tc=K), 0 if unset."""
+    text = os.environ.get("SIGNOFF_IREF_TC", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"{bench}: SIGNOFF_IREF_TC is {text!r}, not a number of ppm/K")
+    if not abs(value) < 1e5:
+        raise SystemExit(f"{bench}: SIGNOFF_IREF_TC of {value:g} ppm/K is out of range")
+    return value
+
+
+def reference_current(coefficient, temperature):
+    """IREF at a temperature, rising coefficient ppm/K from its value at 27 C."""
+    return IREF * (1 + coefficient * 1e-6 * (temperature - REFERENCE_TEMPERATURE))
+
+
+def iref_line(coefficient, temperature):
+    """Control line that sets IREF for the run, empty for a flat IREF so the deck stays as it was."""
+    if not coefficient:
+        return ""
+    return f"alter iref dc = {reference_current(coefficient, temperature):.9e}\n"
 
 
 def environment(bench):
@@ -70,6 +96,7 @@ class PoweredRuns:
                 raise SystemExit(f"{bench}: found {count} lines of the varactor's definition in {self.netlist}, not 2")
             self.netlist = self.folder / "cells_single.spice"
             self.netlist.write_text(text)
+        self.iref_tc = iref_coefficient(bench)
         self.runs = 0
         self.known = {}
 
@@ -94,9 +121,10 @@ class PoweredRuns:
         return self.frequencies([(code, tune, temperature)])[0]
 
     def simulate(self, code, tune, temperature, name):
+        current = reference_current(self.iref_tc, temperature)
         deck = DECK.format(header=self.header, temperature=temperature, netlist=self.netlist, tune=f"{tune:.6f}",
                            bit0=code % 2, bit1=code // 2, single=self.single, name=name,
-                           bias_nodes=self.bias_nodes, bias=self.bias)
+                           bias_nodes=self.bias_nodes, bias=self.bias, iref=iref_line(self.iref_tc, temperature))
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
@@ -105,7 +133,7 @@ class PoweredRuns:
             raise vco.MeasureError(f"ngspice failed on {name} (code {code}, VT {tune:.4f} V, {temperature} C); see {name}.log")
         where = f"{name} (code {code}, VT {tune:.4f} V, {temperature} C)"
         try:
-            figures = settled(vco.load(self.folder / f"{name}.dat"))
+            figures = settled(vco.load(self.folder / f"{name}.dat"), current)
         except vco.MeasureError as error:
             raise vco.MeasureError(f"{where}: {error}") from error
         print(f"{name}: code {code}, VT {tune:.4f} V, {temperature:g} C: {figures['f_hz'] / 1e9:.6f} GHz, "
@@ -113,7 +141,7 @@ class PoweredRuns:
         return figures
 
 
-def settled(wave):
+def settled(wave, current=IREF):
     """Frequency, output peak and DC figures of a powered run over its settled window."""
     time, (start, stop) = wave["time"], SETTLED_WINDOW
     frequency = settled_frequency(wave)
@@ -121,4 +149,4 @@ def settled(wave):
     return {"f_hz": frequency, "amp_v": float(peaks.mean()),
             "vcm_v": vco.average(time, wave["vcm"], start, stop),
             "isup_a": vco.average(time, wave["isup"], start, stop),
-            "riref_ohm": vco.average(time, wave["v(iref)"], start, stop) / IREF}
+            "riref_ohm": vco.average(time, wave["v(iref)"], start, stop) / current}

@@ -85,6 +85,7 @@ def main():
     parser.add_argument("--window", action="store_true", help="TC of the nominal code at VT 0.35, 0.6 and 0.85 V")
     arguments = parser.parse_args()
     bench = Bench("tc", arguments.single)
+    print(f"iref_tc_ppm = {bench.iref_tc:g}")
     try:
         if arguments.window:
             worst = 0.0
