@@ -2,7 +2,8 @@
 """Datasheet plots from a sign-off run"""
 # This script generates doc/plots/tuning.png and doc/plots/tc.png from the run folders that
 # `signoff run signoff/snavel.toml` leaves in build/signoff/snavel/spec, and doc/plots/tc_corners.png
-# from the curves that `make tc-corners` records in doc/tc_corners.txt. It needs numpy and matplotlib.
+# from the curves that `make tc-corners` records in doc/tc_corners.txt, and doc/plots/tuning_gain.png
+# from the gains that `make tuning-gain` records in doc/tuning_gain.txt. It needs numpy and matplotlib.
 
 import re
 import sys
@@ -16,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from meas import vco  # noqa: E402
-from meas.post import settled_frequency  # noqa: E402
+from meas.post import PUMP_WINDOW, settled_frequency  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff" / "snavel" / "spec"
 PLOTS = ROOT / "doc" / "plots"
@@ -26,6 +27,9 @@ COLOURS = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
 RUN_LINE = re.compile(r"run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: ([\d.]+) GHz")
 CURVE_LINE = re.compile(r"^curve (\w+) (\w+) vdd=[\d.]+: (.*)$", re.M)
 TC_CORNERS = ROOT / "doc" / "tc_corners.txt"
+GAIN_LINE = re.compile(r"^gain (\w+) vdd=([\d.]+) code=(\d): (.*) MHz/V", re.M)
+SEGMENT = re.compile(r"([\d.]+)-([\d.]+)=(-?[\d.]+)")
+TUNING_GAIN = ROOT / "doc" / "tuning_gain.txt"
 
 
 def tuning_curves(corner):
@@ -111,8 +115,44 @@ def plot_tc_corners():
     print(f"wrote {PLOTS / 'tc_corners.png'}")
 
 
+def plot_tuning_gain():
+    runs = {}
+    for corner, supply, code, text in GAIN_LINE.findall(TUNING_GAIN.read_text()):
+        segments = [(float(low), float(high), float(gain)) for low, high, gain in SEGMENT.findall(text)]
+        if not segments:
+            raise SystemExit(f"make_plots: a gain line of {corner} at {supply} V in {TUNING_GAIN} holds no segment")
+        runs.setdefault((corner, supply), {})[int(code)] = segments
+    if not runs:
+        raise SystemExit(f"make_plots: {TUNING_GAIN} holds no gain line")
+
+    # one panel for each run, one line for each code at the segments' middles
+    columns = 3
+    rows = (len(runs) + columns - 1) // columns
+    figure, panes = plt.subplots(rows, columns, figsize=(7.2, 2.4 * rows), sharex=True, sharey=True, squeeze=False)
+    for axes, ((corner, supply), codes) in zip(panes.flat, runs.items()):
+        for code, segments in sorted(codes.items()):
+            middles = [(low + high) / 2 for low, high, _ in segments]
+            axes.plot(middles, [abs(gain) for _, _, gain in segments], color=COLOURS[code], marker=".", lw=1, label=f"code {code}")
+        axes.axvspan(*PUMP_WINDOW, color="grey", alpha=0.12)
+        axes.set_title(f"{corner}, {supply} V", fontsize=8)
+        axes.grid(alpha=0.3)
+    for axes in panes.flat[len(runs):]:
+        axes.set_visible(False)
+    for axes in panes[-1]:
+        axes.set_xlabel("VT (V)", fontsize=8)
+    for axes in panes[:, 0]:
+        axes.set_ylabel("|gain| (MHz/V)", fontsize=8)
+    panes[0, 0].legend(fontsize=6)
+    figure.suptitle("Tuning gain between adjacent VT points, extracted core, make tuning-gain", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "tuning_gain.png", dpi=64)
+    print(f"wrote {PLOTS / 'tuning_gain.png'}")
+
+
 if __name__ == "__main__":
-    if "--tc-corners" in sys.argv[1:]:
+    if "--tuning-gain" in sys.argv[1:]:
+        plot_tuning_gain()
+    elif "--tc-corners" in sys.argv[1:]:
         plot_tc_corners()
     else:
         plot_tuning()
