@@ -16,6 +16,7 @@ LIMITS = ROOT / "signoff" / "snavel.limits.toml"
 TEMPERATURES = (0, 27, 53, 79, 105)
 REFERENCE = 27.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+RUN_LINE = re.compile(r"^run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: [\d.]+ GHz, output ([\d.]+) mV$", re.M)
 FOLDER = re.compile(r"^(\w+?)_iref_tc_(-?[\d.]+)_vdd_([\d.]+)$")
 SPAN = 20000.0
 STEP = 10.0
@@ -42,6 +43,14 @@ def read_log(path, coefficient):
         raise vco.MeasureError(f"{path}: {error}") from error
     if values["iref_tc_ppm"] != coefficient:
         raise vco.MeasureError(f"{path} ran with IREF at {values['iref_tc_ppm']:g} ppm/K, its folder names {coefficient:g}")
+
+    # buffer peaks of the chosen setting's runs
+    outputs = {float(temperature): float(output) for code, tune, temperature, output in RUN_LINE.findall(path.read_text())
+               if int(code) == values["code"] and abs(float(tune) - values["vt_v"]) < 1e-4}
+    missing = [temperature for temperature in TEMPERATURES if temperature not in outputs]
+    if missing:
+        raise vco.MeasureError(f"{path} gives no output at the chosen setting at {', '.join(f'{value:g}' for value in missing)} C")
+    values["output_mv"] = [outputs[temperature] for temperature in TEMPERATURES]
     return values
 
 
@@ -143,6 +152,9 @@ def main(folder, coefficients, corners):
                 print(f"tc {corner} iref_tc={coefficient:g}: code={figures['code']:g}, vt_v={figures['vt_v']:.4f}, "
                       + ", ".join(f"f{temperature}_ghz={figures[f'f{temperature}_ghz']:.6f}" for temperature in TEMPERATURES)
                       + f", slope_ppm={figures['slope_ppm']:.3f}, tc_ppm={figures['tc_ppm']:.3f}", flush=True)
+                print(f"output {corner} iref_tc={coefficient:g}: "
+                      + ", ".join(f"{temperature}={value:.1f}" for temperature, value in zip(TEMPERATURES, figures["output_mv"]))
+                      + " mV (mean differential buffer peak)")
 
             # interpolate between the runs and summarise the slope's dependence
             model = curves(runs)

@@ -43,6 +43,19 @@ def test_runs_are_read_by_coefficient():
     assert found["tt"][3300.0]["tc_ppm"] == pytest.approx(cases.FLAT_SLOPE + cases.SLOPE_GAIN * 3300, abs=1e-3)
 
 
+def test_outputs_of_the_chosen_setting_are_read():
+    figures = iref_tc.collect(RUNS, ["tt"])["tt"][0.0]
+    # the survey run at code 0 is left out
+    assert figures["output_mv"] == pytest.approx([cases.OUTPUT * (1 - cases.OUTPUT_FALL * 1e-6 * (temperature - 27)) for temperature in cases.TEMPERATURES], abs=0.06)
+
+
+def test_missing_output_fails(runs):
+    path = log(runs, 0.0)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if " 105 C:" not in line) + "\n")
+    with pytest.raises(vco.MeasureError, match="no output at the chosen setting at 105 C"):
+        iref_tc.collect(runs, ["tt"])
+
+
 def test_model_reproduces_each_run():
     runs = iref_tc.collect(RUNS, ["tt"])["tt"]
     model = iref_tc.curves(runs)
@@ -121,7 +134,7 @@ def test_coefficient_not_applied_fails(runs):
 
 def test_different_settings_fail(runs):
     path = log(runs, -3100.0)
-    path.write_text(path.read_text().replace("vt_v = 0.7597", "vt_v = 0.7601"))
+    path.write_text(path.read_text().replace("0.7597", "0.7601"))
     with pytest.raises(vco.MeasureError, match="different settings"):
         iref_tc.curves(iref_tc.collect(runs, ["tt"])["tt"])
 

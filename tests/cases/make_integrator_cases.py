@@ -20,6 +20,9 @@ TEMPERATURES = [0, 27, 53, 79, 105]
 FLAT_SLOPE = -6.0
 SLOPE_GAIN = 8.5e-3
 CENTRE = 2.5e9
+# Buffer peak at 27 C in mV, and its fall in ppm/K with a flat IREF
+OUTPUT = 337.7
+OUTPUT_FALL = 2500.0
 
 
 def tuning_frequency(code, tune):
@@ -48,7 +51,14 @@ def write_iref_tc():
         folder = FOLDER / "iref_tc" / "spec" / "tc" / f"tt_iref_tc_{coefficient}_vdd_1.2"
         folder.mkdir(parents=True, exist_ok=True)
         slope = FLAT_SLOPE + SLOPE_GAIN * coefficient
-        lines = [f"iref_tc_ppm = {coefficient:g}", "code = 1", "vt_v = 0.7597"]
+        lines = [f"iref_tc_ppm = {coefficient:g}"]
+        # a survey run at another setting, then the chosen setting at each temperature
+        lines += ["run01: code 0, VT 0.6000 V, 27 C: 2.686563 GHz, output 390.9 mV"]
+        for number, temperature in enumerate(TEMPERATURES, start=2):
+            frequency = CENTRE * (1 + slope * 1e-6 * (temperature - 27)) / 1e9
+            output = OUTPUT * (1 + (coefficient - OUTPUT_FALL) * 1e-6 * (temperature - 27))
+            lines += [f"run{number:02d}: code 1, VT 0.7597 V, {temperature} C: {frequency:.6f} GHz, output {output:.1f} mV"]
+        lines += ["code = 1", "vt_v = 0.7597"]
         lines += [f"f{temperature}_ghz = {CENTRE * (1 + slope * 1e-6 * (temperature - 27)) / 1e9:.6f}" for temperature in TEMPERATURES]
         lines += [f"slope_ppm = {slope:.3f}", f"tc_ppm = {abs(slope):.3f}"]
         (folder / "command.log").write_text("\n".join(lines) + "\n")
