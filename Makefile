@@ -121,10 +121,12 @@ tc-corners:
 	$(PYTHON) doc/plots/make_plots.py --tc-corners
 
 # Run the tc bench at 1.2 V with IREF flat, PTAT and CTAT, at tt and then the tc row's other corners
+# The curves are not quite straight in the coefficient, so two more runs (-4000 and +6500 ppm/K)
+# bracket the ends of the allowed range, which iref_tc.py interpolates between the runs.
 # Each bench runs its own four ngspice threads, so the coefficients run one at a time (-j 1). A
 # coefficient can miss the tc row, which makes signoff sim exit non-zero, so its status is not
 # checked. iref_tc.py fails instead on any run that gives no figures.
-IREF_TCS = 0,3300,-3100
+IREF_TCS = 0,3300,-3100,-4000,6500
 IREF_TC_CORNERS = tt ss_hot ff_cold
 IREF_TC_OUT = build/signoff/iref-tc
 iref-tc:

@@ -136,8 +136,9 @@ class PoweredRuns:
             figures = settled(vco.load(self.folder / f"{name}.dat"), current)
         except vco.MeasureError as error:
             raise vco.MeasureError(f"{where}: {error}") from error
-        print(f"{name}: code {code}, VT {tune:.4f} V, {temperature:g} C: {figures['f_hz'] / 1e9:.6f} GHz, "
-              f"output {figures['amp_v'] * 1e3:.1f} mV", file=sys.stderr)
+        # Write each line in one call, since print() from the pool's threads can join two lines.
+        sys.stderr.write(f"{name}: code {code}, VT {tune:.4f} V, {temperature:g} C: {figures['f_hz'] / 1e9:.6f} GHz, "
+                         f"output {figures['amp_v'] * 1e3:.1f} mV\n")
         return figures
 
 
