@@ -48,8 +48,8 @@ pin sits at about 0.78 V at tt (3.13 kohm at 250 uA, from the model card of ``ma
 tail's cascoded mirror multiplies IREF by 10 to set the pair's 2.5 mA, and the buffer's two sinks
 take 0.75 mA each from the same diode. IREF therefore sets the amplitude, and through the
 amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
-parallel with 1 Mohm, and the TC that a reference drifting with temperature would add was not
-run, so you should feed a reference that does not drift.
+parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
+the TC, and `Reference current drift`_ gives the range of drift that keeps the TC row.
 
 The buffer's outputs sit at about 0.62 V and must drive a load like the bench's, the clock pair
 of a CML divide-by-2 stage, AC-coupled through cap_cmim. The supply draws 4.50 mA at tt (model
@@ -116,12 +116,66 @@ crossing, by at least 3.20 MHz over the four corners (ss_hot, S) and 3.01 MHz ov
 (ss_cold_high, X). The smallest fall is always the first step, from VT 0.1 to 0.2 V, where each
 band is flattest.
 
+.. image:: plots/tuning_gain.png
+
+The tuning gain changes about tenfold over VT, so your loop filter must keep the loop stable
+over that whole range. The table gives its magnitude between adjacent VT points of the
+``tuning`` bench over every code (run TG, drawn above). Every band is flattest at the bottom of
+VT, and code 3 is the flattest band and code 0 the steepest.
+
+.. list-table:: Magnitude of the tuning gain between adjacent VT points, every code, MHz/V
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - VT 0.1 to 1.1 V
+     - VT 0.2 to 0.9 V
+     - Code 2, VT 0.45 to 0.75 V
+     - Run
+   * - tt
+     - 1.2 V
+     - 32 to 460
+     - 42 to 395
+     - 175 to 239
+     - TG
+   * - ss_hot
+     - 1.08 V
+     - 32 to 435
+     - 42 to 428
+     - 179 to 258
+     - TG
+   * - ss_cold
+     - 1.08 V
+     - 32 to 472
+     - 41 to 444
+     - 169 to 257
+     - TG
+   * - ff_cold
+     - 1.32 V
+     - 32 to 459
+     - 43 to 350
+     - 170 to 220
+     - TG
+   * - tt
+     - 1.08 V
+     - 34 to 460
+     - 44 to 409
+     - 185 to 246
+     - TG
+   * - ff_cold
+     - 1.08 V
+     - 35 to 464
+     - 51 to 377
+     - 186 to 228
+     - TG
+
 Adjacent bands overlap by at least 77.6 MHz over the whole VT range (``cover_overlap``, ss_hot,
 S). A charge pump on a 1.08 V supply reaches only about VT 0.2 to 0.9 V, and inside that window
 the overlap is far smaller, because each band is flattest in its bottom 0.2 V. The ``tuning``
 bench prints it as ``overlap_pump_mhz``, a figure and not a row. The design aims at 21 MHz there,
-twice the drift of a 40 ppm/C tank over 0 to 105 C, and meets that aim only at ff_hot_low. The
-slow corners fall short (7.3 MHz at ss_hot and 9.6 MHz at ss_cold). At ss_cold_high codes 1 and 2
+twice the drift of a 40 ppm/C tank over 0 to 105 C, and meets that aim only at ff_hot_low and
+at ff_cold on 1.08 V. The slow corners fall short (7.3 MHz at ss_hot and 9.6 MHz at ss_cold),
+and the smallest overlap is always between codes 2 and 1. At ss_cold_high codes 1 and 2
 leave a gap of 1.5 MHz inside the window (the window is that of a pump on 1.08 V, and that
 crossing runs at 1.32 V). If your charge pump cannot drive VT close to 0.1 and 1.1 V, your band
 search must allow for these figures.
@@ -174,6 +228,16 @@ search must allow for these figures.
      - 76.6
      - -1.5 (codes 1 and 2)
      - X
+   * - tt at 1.08 V
+     - 3.35
+     - 94.1
+     - 19.7
+     - TG
+   * - ff_cold at 1.08 V
+     - 3.50
+     - 104.1
+     - 27.0
+     - TG
 
 Corners and runs
 ----------------
@@ -255,6 +319,15 @@ in its value tables, because the buffer has no layout.
    * - X
      - ``make crossings`` at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high, recorded in
        ``doc/crossings.txt``
+     - extracted
+   * - TG
+     - ``make tuning-gain``: the ``tuning`` bench at tt, ss_hot, ss_cold and ff_cold, and at tt
+       and ff_cold on 1.08 V, recorded in ``doc/tuning_gain.txt``
+     - extracted
+   * - IR
+     - ``make iref-tc``: the ``tc`` bench at 1.2 V at tt, ss_hot and ff_cold with IREF's
+       temperature coefficient at 0, +3300, -3100, -4000 and +6500 ppm/K, recorded in
+       ``doc/iref_tc.txt``
      - extracted
    * - ST
      - the ``startup_settings`` bench's log of each setting, from run S at tt, ss_hot, ss_cold and
@@ -686,6 +759,78 @@ share is carried by the bank's fixed part, a PMOS of 720 um a side in strong inv
 sits at 0.382 V at 1.2 V and 27 C and rises 1.41 mV/K at tt, with 0.418 V and 1.47 mV/K at bcs
 and 0.358 V and 1.38 mV/K at wcs. The divider's top leg is all rhigh over an rsil bottom leg,
 which gives the steepest slope that the kit's resistors allow at that level.
+
+Reference current drift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above take IREF flat in temperature. The tail multiplies IREF into the pair's
+current, so the amplitude follows IREF, and the PMOS capacitances of the varactor and the bank,
+averaged over the swing, follow the amplitude. The table gives the TC at the setting nearest
+2.5 GHz (code 1 at every corner) with IREF = 250 uA (1 + k (T - 27 C)) for a flat reference, a
+PTAT one (k = +3300 ppm/K) and a CTAT one (k = -3100 ppm/K), run IR at 1.2 V.
+
+.. list-table:: TC against IREF's temperature coefficient k, 1.2 V
+   :header-rows: 1
+
+   * - Corner
+     - k, ppm/K
+     - Signed slope, ppm/C
+     - Box TC, ppm/C
+     - Buffer peak at 105 C, mV
+   * - tt
+     - 0
+     - -5.8
+     - 7.1
+     - 262
+   * - tt
+     - +3300
+     - +18.3
+     - 17.3
+     - 353
+   * - tt
+     - -3100
+     - -33.1
+     - 34.0
+     - 170
+   * - ss_hot
+     - 0
+     - -20.1
+     - 20.9
+     - 270
+   * - ss_hot
+     - +3300
+     - +9.4
+     - 9.3
+     - 362
+   * - ss_hot
+     - -3100
+     - -51.5
+     - 52.3
+     - 180
+   * - ff_cold
+     - 0
+     - +6.3
+     - 11.2
+     - 256
+   * - ff_cold
+     - +3300
+     - +24.6
+     - 24.7
+     - 346
+   * - ff_cold
+     - -3100
+     - -16.9
+     - 20.7
+     - 166
+
+The signed slope rises by 7.7, 9.4 and 5.8 ppm/C for every 1000 ppm/K of k at tt, ss_hot and
+ff_cold. The TC row's 40 ppm/C holds at all three corners for k from -1884 to +6793 ppm/K,
+interpolated between the runs at -3100, -4000, +3300 and +6500 ppm/K, with the upper end
+extrapolated about 300 ppm/K past the last run. Your reference must therefore drift by no less
+than -1800 ppm/K and no more than +6500 ppm/K. A mildly PTAT reference helps at ss_hot, where the
+flat-IREF TC is highest. Note that a CTAT reference also lowers the amplitude when hot (170 mV
+buffer peak at tt and 105 C with -3100 ppm/K, 1.2 V). The start-up, swing and stress rows were run
+with a flat IREF only.
 
 Supply pushing
 --------------

@@ -413,6 +413,27 @@ since been drawn; the datasheet gives the extracted figures.
      - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
        pending: ``snavel:spec:startup_settings``, ``snavel:spec:startup_settings_time``,
        ``mc_setting``
+   * - DR28
+     - The TC rests on a reference current that is flat in temperature. The amplitude follows IREF
+       and the frequency follows the amplitude, so a reference rising 3300 ppm/K moved the TC at
+       tt by about 28 ppm/C in the review's runs.
+     - M
+     - No circuit change, since the specification gives a flat 250 uA. The datasheet gives the
+       TC against IREF's coefficient k. At tt the signed slope goes from -5.8 ppm/C (flat) to
+       +18.3 ppm/C (+3300 ppm/K) and -33.1 ppm/C (-3100 ppm/K). The box TC stays within 40 ppm/C at
+       tt, ss_hot and ff_cold for k from -1884 to about +6800 ppm/K, where ss_hot sets the
+       low end and the high end is extrapolated from the +6500 ppm/K run (``make iref-tc``,
+       extracted core, 1.2 V, design note "Frequency TC and the reference current's drift").
+     - ``make iref-tc`` (``tc`` bench with ``--at iref_tc``) and its record ``doc/iref_tc.txt``
+   * - DR30
+     - The README's two commands failed on a fresh clone. ``make sim`` stopped on the missing
+       extraction and on numpy, and ``make test`` on pytest.
+     - S
+     - ``make sim`` and ``make test`` build the Python environment in ``build/venv`` from the
+       pinned ``requirements.txt`` (numpy, pytest, matplotlib) and the layout and extraction
+       they need, as file targets that are rebuilt only when their sources change. ``.ci/run``
+       installs the system packages it lacks and then calls ``make test``.
+     - Both commands on a fresh clone with an empty HOME, and ``.ci/run`` on a clean clone
    * - DR31
      - The tuning grid can miss a fold. Five VT points (0.1, 0.35, 0.6, 0.85 and 1.1 V) read the
        DR25 fold as -9.58 MHz where a 0.1 V grid reads -15.8 MHz, and a narrower foot would pass.
@@ -420,3 +441,16 @@ since been drawn; the datasheet gives the extracted figures.
      - The ``tuning`` bench runs eight VT points, 0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9 and 1.1 V,
        and also gives the bands' smallest overlap within VT 0.2 to 0.9 V (``overlap_pump_mhz``).
      - ``tuning_monotonic``, ``crossing_monotonic``
+   * - DR32
+     - The top of VT is above what a charge pump on a 1.08 V supply reaches (about 0.9 V). At
+       ss_hot the bands overlapped by about 70 MHz over VT 0.1 to 1.1 V but by only 1.9 to
+       3.9 MHz within VT 0.2 to 0.9 V in the review's runs.
+     - M
+     - The specification's VT range stands. The fix of DR25 widened the overlap within VT 0.2 to
+       0.9 V to 7.3 MHz at ss_hot and 9.6 MHz at ss_cold (both 1.08 V), 13.0 MHz at tt and
+       14.9 MHz at ff_cold, always between codes 2 and 1. The datasheet gives that overlap and
+       the tuning gain of every code against VT at the four corners and at 1.08 V (``make
+       tuning-gain``, extracted core). The design's aim of 21 MHz there is met only at
+       ff_hot_low and ff_cold at 1.08 V.
+     - ``overlap_pump_mhz`` of the ``tuning`` bench at every corner and crossing, ``make
+       tuning-gain`` and its record ``doc/tuning_gain.txt``
