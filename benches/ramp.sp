@@ -36,14 +36,18 @@ foreach length 1 10 100
   destroy all
 end
 
-* dip to 0.8 V for 100 ns, 60 us after a 10 us ramp
-alterparam ramp = 10u
-reset
-let depth = @vsup[dc] - 0.8
-alterparam dip = $&depth
-reset
-save v(vdd) v(xv.qp) v(xv.qn) v(xv.dump) v(xv.pc)
-tran 5n 130u 0 5n
-wrdata dip.dat v(vdd) v(xv.qp) v(xv.qn) v(xv.dump) v(xv.pc)
+* dip to 0.8, 0.6, 0.5 and 0.4 V for 100 ns, 60 us after a 10 us ramp
+foreach bottom 0.8 0.6 0.5 0.4
+  alterparam ramp = 10u
+  alterparam dip = 0
+  reset
+  let depth = @vsup[dc] - $bottom
+  alterparam dip = $&depth
+  reset
+  save v(vdd) v(xv.qp) v(xv.qn) v(xv.dump) v(xv.pc)
+  tran 5n 130u 0 5n
+  wrdata dip_{$bottom}.dat v(vdd) v(xv.qp) v(xv.qn) v(xv.dump) v(xv.pc)
+  destroy all
+end
 .endc
 .end

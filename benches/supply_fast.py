@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 RAMPS_US = (1, 10, 100)
+DIP_BOTTOMS_MV = (800, 600, 500, 400)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[\d.]+(?:e[-+]?\d+)?)$", re.M)
 
 
@@ -59,8 +60,11 @@ def main():
         wait = need(ramp, f"settle_1mv_{length}us_us", "the ramp run")
         print(f"df_end_{length}us_mhz = {gain * abs(residue) * 1e-3:.2f}")
         print(f"wait_band_search_{length}us_us = {wait:.2f}")
-    print(f"df_dip_mhz = {gain * abs(need(ramp, 'dip_residue_mv', 'the ramp run')) * 1e-3:.2f}")
-    print(f"wait_band_search_dip_us = {need(ramp, 'dip_settle_1mv_us', 'the ramp run'):.2f}")
+    for bottom in DIP_BOTTOMS_MV:
+        residue = need(ramp, f"dip_{bottom}mv_residue_mv", "the ramp run")
+        wait = need(ramp, f"dip_{bottom}mv_settle_1mv_us", "the ramp run")
+        print(f"df_dip_{bottom}mv_mhz = {gain * abs(residue) * 1e-3:.2f}")
+        print(f"wait_band_search_dip_{bottom}mv_us = {wait:.2f}")
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ SPUR_DBC = -60.0
 # Ramp runs
 RAMPS_US = (1, 10, 100)
 TOLERANCES = (1e-3, 10e-3)
-DIP_BOTTOM = 0.8
+DIP_BOTTOMS = (0.8, 0.6, 0.5, 0.4)
 DIP_LEVEL = 0.05
 DIP_LEAD = 100e-9
 FIRED = 0.5
@@ -252,26 +252,28 @@ def ramp():
         print(f"residue_{length}us_mv = {residue * 1e3:.2f}")
         for tolerance in TOLERANCES:
             print(f"settle_{tolerance * 1e3:g}mv_{length}us_us = {max(settles[tolerance]) * 1e6:.2f}")
-    dip(nominal, bias)
+    for bottom in DIP_BOTTOMS:
+        dip(nominal, bias, bottom)
 
 
-def dip(nominal, bias):
-    """Precharge pulses and coupled node after a dip of the settled supply to 0.8 V."""
-    wave = load("dip.dat")
+def dip(nominal, bias, bottom):
+    """Precharge pulses and coupled nodes after a 100 ns dip of the settled supply."""
+    name = f"dip_{labelled(bottom)}.dat"
+    wave = load(name)
     time, level = wave["time"], wave["v(vdd)"]
     low = np.nonzero(level < nominal - DIP_LEVEL)[0]
     low = low[time[low] > 20e-6]
     if len(low) == 0:
-        raise vco.MeasureError("dip.dat: the supply never dips")
+        raise vco.MeasureError(f"{name}: the supply never dips")
     start, stop = float(time[low[0]]), float(time[low[-1]])
-    bottom = float(level[low].min())
-    if abs(bottom - DIP_BOTTOM) > 1e-3:
-        raise vco.MeasureError(f"dip.dat: the supply dips to {bottom:.4f} V, not {DIP_BOTTOM} V")
+    reached = float(level[low].min())
+    if abs(reached - bottom) > 1e-3:
+        raise vco.MeasureError(f"{name}: the supply dips to {reached:.4f} V, not {bottom} V")
     for node, value in bias.items():
         if abs(np.interp(start - DIP_LEAD, time, wave[node]) - value) > TOLERANCES[0]:
-            raise vco.MeasureError(f"dip.dat: {node} is not within 1 mV of its bias when the dip starts")
+            raise vco.MeasureError(f"{name}: {node} is not within 1 mV of its bias when the dip starts")
     after = time >= start
-    peaks = {name: float(wave[f"v(xv.{name})"][after].max()) for name in ("dump", "pc")}
+    peaks = {pulse: float(wave[f"v(xv.{pulse})"][after].max()) for pulse in ("dump", "pc")}
     shifts, residues, settles = [], [], []
     for node, value in bias.items():
         shifts.append(float(max(wave[node][after] - value, key=abs)))
@@ -279,15 +281,15 @@ def dip(nominal, bias):
         try:
             settles.append(settling(time, wave[node], value, stop, TOLERANCES[0]))
         except vco.MeasureError as error:
-            raise vco.MeasureError(f"dip.dat, {node}: {error}") from error
-    fired = {name: peak > FIRED * nominal for name, peak in peaks.items()}
-    print(f"dip to {bottom:.3f} V for {(stop - start) * 1e9:.0f} ns: DUMP {'fires' if fired['dump'] else 'stays low'}, "
-          f"PC {'fires' if fired['pc'] else 'stays low'}", file=sys.stderr)
-    print(f"dip_dump_peak_mv = {peaks['dump'] * 1e3:.2f}")
-    print(f"dip_pc_peak_mv = {peaks['pc'] * 1e3:.2f}")
-    print(f"dip_q_shift_mv = {max(shifts, key=abs) * 1e3:.2f}")
-    print(f"dip_residue_mv = {max(residues, key=abs) * 1e3:.2f}")
-    print(f"dip_settle_1mv_us = {max(settles) * 1e6:.2f}")
+            raise vco.MeasureError(f"{name}, {node}: {error}") from error
+    state = {pulse: "fires" if peak > FIRED * nominal else "stays low" for pulse, peak in peaks.items()}
+    print(f"dip to {reached:.3f} V for {(stop - start) * 1e9:.0f} ns: DUMP {state['dump']}, PC {state['pc']}", file=sys.stderr)
+    label = f"{bottom * 1e3:.0f}mv"
+    print(f"dip_{label}_dump_peak_mv = {peaks['dump'] * 1e3:.2f}")
+    print(f"dip_{label}_pc_peak_mv = {peaks['pc'] * 1e3:.2f}")
+    print(f"dip_{label}_q_shift_mv = {max(shifts, key=abs) * 1e3:.2f}")
+    print(f"dip_{label}_residue_mv = {max(residues, key=abs) * 1e3:.2f}")
+    print(f"dip_{label}_settle_1mv_us = {max(settles) * 1e6:.2f}")
 
 
 BENCHES = {"pushing": pushing, "ramp": ramp}

@@ -140,16 +140,28 @@ def test_ramps_read_residue_and_settling(ramp, capsys):
         assert values[f"pc_peak_{length}us_mv"] == pytest.approx(100, abs=1)
 
 
-def test_dip_reads_pulses_and_residue(ramp, capsys):
+@pytest.mark.parametrize("bottom, dump, pc, residue, state", [
+    (800, 15, 30, 12, "DUMP stays low, PC stays low"),
+    (500, 300, 1000, 150, "DUMP stays low, PC fires"),
+    (400, 1200, 1200, 3, "DUMP fires, PC fires"),
+])
+def test_dip_reads_pulses_and_residue(ramp, capsys, bottom, dump, pc, residue, state):
     supply.ramp()
     out, err = capsys.readouterr()
     values = figures(out)
-    assert values["dip_dump_peak_mv"] == pytest.approx(15)
-    assert values["dip_pc_peak_mv"] == pytest.approx(30)
-    assert values["dip_q_shift_mv"] == pytest.approx(-300)
-    assert values["dip_residue_mv"] == pytest.approx(12 * math.exp(-0.1 / 3.5), abs=0.05)
-    assert values["dip_settle_1mv_us"] == pytest.approx(TAU * math.log(12) * 1e6, abs=0.02)
-    assert "DUMP stays low, PC stays low" in err
+    # the case's relaxation starts at 70.002 us, the dip's end is read at 70.100 us and its residue 100 ns later
+    assert values[f"dip_{bottom}mv_dump_peak_mv"] == pytest.approx(dump)
+    assert values[f"dip_{bottom}mv_pc_peak_mv"] == pytest.approx(pc)
+    assert values[f"dip_{bottom}mv_q_shift_mv"] == pytest.approx(-300)
+    assert values[f"dip_{bottom}mv_residue_mv"] == pytest.approx(residue * math.exp(-0.198 / 3.5), abs=0.05)
+    assert values[f"dip_{bottom}mv_settle_1mv_us"] == pytest.approx(TAU * math.log(residue) * 1e6 - 0.098, abs=0.02)
+    assert f"dip to {bottom / 1e3:.3f} V for 98 ns: {state}" in err
+
+
+def test_missing_dip_fails(ramp):
+    (ramp / "dip_0.5.dat").unlink()
+    with pytest.raises(vco.MeasureError, match="dip_0.5.dat"):
+        supply.ramp()
 
 
 def test_bias_without_qn_fails(ramp):

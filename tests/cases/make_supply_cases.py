@@ -21,7 +21,7 @@ CORNER = 50e3
 BIAS = 0.17
 RESIDUES = {1: 0.7, 10: 0.25, 100: 0.025}
 TAU = 3.5e-6
-DIP_RESIDUE = 0.012
+DIPS = [(0.8, 0.015, 0.03, 0.012), (0.6, 0.08, 0.28, 0.1), (0.5, 0.3, 1.0, 0.15), (0.4, 1.2, 1.2, 0.003)]
 
 
 def write(path, header, columns):
@@ -83,16 +83,16 @@ for length, residue in RESIDUES.items():
     write(ramp / f"ramp_{length}us.dat", ["time", "v(vdd)", "v(xv.qp)", "v(xv.qn)", "v(xv.dump)", "v(xv.pc)"],
           [time, level, node, node - 1e-4 * (time >= end), 0.05 * pulse, 0.1 * pulse])
 
-# Dip to 0.8 V for 100 ns at 70 us, 1 ns edges
+# Dips for 100 ns at 70 us, 1 ns edges: bottom, DUMP and PC peaks, residue 100 ns after the dip
 coarse = np.arange(0, 130e-6, 200e-9)
 fine = np.arange(69.9e-6, 70.3e-6, 2e-9)
 time = np.sort(np.concatenate([coarse[(coarse < fine[0] - 1e-9) | (coarse > fine[-1] + 1e-9)], fine]))
-corners = [0, 10e-6, 70e-6, 70.001e-6, 70.101e-6, 70.102e-6, 130e-6]
-level = np.interp(time, corners, [0, SUPPLY, SUPPLY, 0.8, 0.8, SUPPLY, SUPPLY])
-settled = time >= 70.102e-6
-node = np.where(time < 70e-6, BIAS, BIAS - 0.3)
-node = np.where(settled, BIAS + DIP_RESIDUE * np.exp(-(time - 70.102e-6) / TAU), node)
-node = np.where(time < 10e-6, BIAS * level / SUPPLY, node)
-bump = np.where((time >= 70e-6) & (time < 70.2e-6), 0.03, 0.0)
-write(ramp / "dip.dat", ["time", "v(vdd)", "v(xv.qp)", "v(xv.qn)", "v(xv.dump)", "v(xv.pc)"],
-      [time, level, node, node, 0.5 * bump, bump])
+for bottom, dump, pc, residue in DIPS:
+    corners = [0, 10e-6, 70e-6, 70.001e-6, 70.101e-6, 70.102e-6, 130e-6]
+    level = np.interp(time, corners, [0, SUPPLY, SUPPLY, bottom, bottom, SUPPLY, SUPPLY])
+    node = np.where(time < 70e-6, BIAS, BIAS - 0.3)
+    node = np.where(time >= 70.102e-6, BIAS + residue * np.exp(-(time - 70.002e-6) / TAU), node)
+    node = np.where(time < 10e-6, BIAS * level / SUPPLY, node)
+    pulse = np.where((time >= 70e-6) & (time < 70.2e-6), 1.0, 0.0)
+    write(ramp / f"dip_{bottom:g}.dat", ["time", "v(vdd)", "v(xv.qp)", "v(xv.qn)", "v(xv.dump)", "v(xv.pc)"],
+          [time, level, node, node, dump * pulse, pc * pulse])
