@@ -11,6 +11,7 @@ from meas.post import SETTLED_WINDOW, folder, settled_frequency, supply
 # Pushing runs
 STEP_TIME = 30e-9
 STEP_WINDOW = (32e-9, 50e-9)
+LATE_WINDOW = (40e-9, 50e-9)
 SUPPLY_OFFSETS = (-0.02, 0.02)
 STEPS = (0.02, -0.02)
 TUNE_POINTS = (0.575, 0.625)
@@ -128,8 +129,11 @@ def pushing():
         before = settled_frequency(wave)
         gain = (frequency - before) / moved
         fast.append(gain)
+        late, _ = measured(wave, "late after the step", frequency_after, *LATE_WINDOW)
+        kick = vco.average(time, wave["v(vt)"], STEP_TIME, STEP_WINDOW[0]) - vco.average(time, wave["v(vt)"], *SETTLED_WINDOW)
         print(f"step {step * 1e3:+g} mV: {before / 1e9:.6f} to {frequency / 1e9:.6f} GHz, {gain / 1e6:+.1f} MHz/V "
-              f"(halves of the window {drift / 1e3:+.1f} kHz apart)", file=sys.stderr)
+              f"(halves of the window {drift / 1e3:+.1f} kHz apart), {(late - before) / moved / 1e6:+.1f} MHz/V "
+              f"from 10 to 20 ns after the step, VT {kick * 1e3:+.2f} mV in the first 2 ns", file=sys.stderr)
     fast_gain = float(np.mean(fast))
 
     # read the tuning gain at the same setting

@@ -1,6 +1,7 @@
 """Tests of the supply pushing and ramp measurements"""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -97,6 +98,7 @@ def test_pushing_reads_the_known_gains(pushing, capsys):
     assert values["ripple_60dbc_1m_uv"] == pytest.approx(10.0, abs=0.05)
     # at 100 kHz the moving part is 0.7 x 2 / sqrt(5) of its high-frequency value
     assert values["pushing_100k_mhz_per_v"] == pytest.approx(10 + 190 * 2 / math.sqrt(5), abs=0.5)
+    assert len(re.findall(r"\+200.0 MHz/V from 10 to 20 ns after the step, VT [-+]0.00 mV in the first 2 ns", err)) == 2
     assert "step +20 mV" in err and "step -20 mV" in err
 
 
