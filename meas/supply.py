@@ -16,6 +16,7 @@ SUPPLY_OFFSETS = (-0.02, 0.02)
 STEPS = (0.02, -0.02)
 TUNE_POINTS = (0.575, 0.625)
 STEP_TOLERANCE = 0.1
+SUPPLY_TOLERANCE = 1e-3
 
 # Supply noise and ripple budget
 OFFSETS = {100e3: "100k", 1e6: "1m", 10e6: "10m"}
@@ -105,8 +106,10 @@ def pushing():
     points = {}
     for offset in SUPPLY_OFFSETS:
         wave = load(f"dc_{labelled(offset)}.dat")
-        points[offset] = (vco.average(wave["time"], wave["v(vdd)"], *SETTLED_WINDOW),
-                          measured(wave, "powered start", settled_frequency))
+        level = vco.average(wave["time"], wave["v(vdd)"], *SETTLED_WINDOW)
+        if abs(level - nominal - offset) > SUPPLY_TOLERANCE:
+            raise vco.MeasureError(f"{wave['name']}: the supply sits at {level:.4f} V, not {nominal + offset:.4f} V")
+        points[offset] = (level, measured(wave, "powered start", settled_frequency))
     steps = {step: load(f"step_{labelled(step)}.dat") for step in STEPS}
     before = [measured(wave, "before the step", settled_frequency) for wave in steps.values()]
     centre = float(np.mean(before))

@@ -117,6 +117,12 @@ def test_supply_that_does_not_step_fails(pushing):
         supply.pushing()
 
 
+def test_powered_start_at_the_wrong_supply_fails(pushing, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    with pytest.raises(vco.MeasureError, match="dc_-0.02.dat: the supply sits at 1.1800 V, not 1.0600 V"):
+        supply.pushing()
+
+
 def test_garbled_run_fails_with_exit_status(pushing, capsys):
     path = pushing / "dc_0.02.dat"
     lines = path.read_text().splitlines()
