@@ -91,9 +91,11 @@ the sinusoidal ripple that gives a -60 dBc spur (narrow-band FM).
      - 71.8, 78.2, 72.9
      - 101, 111, 103
 
-Note that the frequency is still moving after a step. The halves of the 2 to 20 ns window differ
-by 0.21 MHz at tt and 0.27 MHz at ff_cold, 5 to 7 % of the step's 4 MHz, and by 0.03 to 0.05 MHz
-at ss_hot.
+Note that the frequency is still moving early in the window. The step kicks VT through the
+varactor by 6.5 to 7.0 mV in its first 2 ns, behind the bench's 1 kohm VT source, and VT returns
+within about 10 ns. Read from 10 to 20 ns after the step, the pushing is +200.3 and +204.3 MHz/V
+at tt (+179.2 and +180.9 MHz/V at ss_hot, +198.9 and +202.3 MHz/V at ff_cold). These late
+figures are the better guide where the loop filter holds VT more stiffly than 1 kohm.
 
 Slow supply ramps
 -----------------
