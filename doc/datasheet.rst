@@ -55,6 +55,37 @@ The buffer's outputs sit at about 0.62 V and must drive a load like the bench's,
 of a CML divide-by-2 stage, AC-coupled through cap_cmim. The supply draws 4.50 mA at tt (model
 card of ``make model``).
 
+What the VCO needs from the PLL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table collects what your PLL must provide. Each figure is worked out, with its run, in the
+section named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+     - Section
+   * - Supply noise at 1 MHz from the carrier
+     - at most 7.2 nV/rtHz (FM alone at -120 dBc/Hz)
+     - `Supply pushing`_
+   * - Supply ripple at 1 MHz
+     - at most 10 uV peak for spurs of -60 dBc
+     - `Supply pushing`_
+   * - IREF's temperature coefficient
+     - -1800 to +6500 ppm/K to keep the TC within 40 ppm/C
+     - `Reference current drift`_
+   * - Wait before a band search after the supply settles
+     - 22 us after any ramp of 1 us or longer, 16 us after a dip
+     - `Power-up and supply ramps`_
+   * - Loop stability over the tuning gain
+     - -32 to -472 MHz/V over VT 0.1 to 1.1 V, -41 to -444 MHz/V over VT 0.2 to 0.9 V
+     - `Tuning`_
+   * - Band search tolerance within VT 0.2 to 0.9 V
+     - adjacent bands overlap there by 7.3 MHz at worst (ss_hot)
+     - `Tuning`_
+
 Tuning
 ------
 
@@ -310,8 +341,12 @@ in its value tables, because the buffer has no layout.
      - ``make tc-corners``, recorded in ``doc/tc_corners.txt``
      - extracted
    * - SU
-     - ``make supply``, recorded in ``doc/supply_tt.txt``
+     - ``make supply``, its TC and ``tc_window`` runs at tt, recorded in ``doc/supply_tt.txt``
      - extracted
+   * - SF
+     - ``make supply``, its ``pushing`` and ``ramp`` benches (``benches/integrator.toml``) at tt,
+       ss_hot and ff_cold, recorded in ``doc/supply_fast_CORNER.txt``
+     - extracted (the ``ramp`` bench: the varactor alone)
    * - MC
      - ``make mc``, 200 samples at ss_hot with code 3 and VT 1.1 V (``MC_SETTING``), recorded in
        ``doc/mc_ss_hot.txt``
@@ -835,13 +870,138 @@ with a flat IREF only.
 Supply pushing
 --------------
 
-The varactor's coupled nodes are biased at 13.7 % of VDD, so the supply moves the varactor's bias
-only a little. At the nominal setting the DC supply pushing is +8.6 MHz/V at tt (2.4202 GHz at
-1.14 V and 2.4212 GHz at 1.26 V, code 2 at VT 0.6 V, powered starts of the ``tc_window`` bench,
-SU). Note that the pushing is positive, so the frequency rises with VDD, while it falls as VT
-rises (tuning gain -214 MHz/V at tt, S). The tail's cascoded mirror sets the amplitude, so supply
-rejection is claimed for the amplitude only. The pushing by supply ripple above the coupled
-nodes' bias corner was not run.
+The tank sits at VDD through the coil's centre tap, while VT and the varactor's common node are
+referenced to VSS. Each coupled node is biased from a divider at 13.7 % of VDD through about
+220 kohm and tied to its tank node through about 11 pF. Below the coupled nodes' bias corner they
+follow that share of a supply change and the varactor hardly sees it, so the DC pushing is small.
+Above the corner they follow the tank through the coupling capacitors, and a supply change acts
+like a change of VT the other way, so the pushing there is close to the tuning gain with the
+opposite sign. The frequency rises with VDD in both regions.
+
+.. list-table:: Supply pushing at the nominal setting (code 2, VT 0.6 V)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Run
+   * - DC pushing, VDD 20 mV either side, MHz/V
+     - +9.2
+     - -28.6
+     - +25.6
+     - SF
+   * - Fast pushing, 2 to 20 ns after a 20 mV step, MHz/V
+     - +197.1
+     - +180.8
+     - +193.9
+     - SF
+   * - Same, 10 to 20 ns after the step, MHz/V
+     - +202.3
+     - +180.1
+     - +200.6
+     - SF
+   * - Bias corner of the coupled nodes, kHz
+     - 40.5
+     - 36.1
+     - 56.8
+     - SF
+   * - Tuning gain (VT 0.575 and 0.625 V), MHz/V
+     - -213.9
+     - -229.5
+     - -200.8
+     - SF
+
+The DC figure at tt is +8.6 MHz/V over 1.14 to 1.26 V (2.4202 and 2.4212 GHz, powered starts of
+the ``tc_window`` bench, SU). The step kicks VT by about 7 mV through the bench's 1 kohm VT source,
+which returns in about 10 ns, so the later window is the better guide where your loop filter
+holds VT more stiffly. The bias corner is where the part of the coupled node's transfer from VDD
+that does not follow DC reaches half of its full value (AC run of the varactor alone). The pushing
+at an offset f is blended from both figures with that transfer H, as K(f) = K_dc + (K_fast - K_dc)
+|H(f) - H(0)| / |H(10 MHz) - H(0)|.
+
+.. list-table:: Supply noise and ripple that the VCO can take, by offset from the carrier
+   :header-rows: 1
+
+   * - Offset
+     - Pushing, MHz/V, tt / ss_hot / ff_cold
+     - Noise for -120 dBc/Hz, nV/rtHz, worst
+     - Ripple for a -60 dBc spur, uV peak, worst
+     - Run
+   * - 100 kHz
+     - 174 / 160 / 160
+     - 0.81 (tt)
+     - 1.15 (tt)
+     - SF
+   * - 1 MHz
+     - 197 / 181 / 194
+     - 7.2 (tt)
+     - 10.2 (tt)
+     - SF
+   * - 10 MHz
+     - 197 / 181 / 194
+     - 72 (tt)
+     - 101 (tt)
+     - SF
+
+The noise column is the supply density whose FM alone gives -120 dBc/Hz at that offset, 10 dB
+below the specification's -110 dBc/Hz at 1 MHz. Added to the VCO's own worst figure
+(-113.2 dBc/Hz at ss_hot, S) it gives -112.4 dBc/Hz. The ripple column is the sinusoidal amplitude at that offset that gives sidebands
+of -60 dBc (narrow-band FM). You must therefore feed the VCO from a supply that is quiet from a
+few tens of kHz upward: at 1 MHz, no more than 7.2 nV/rtHz of noise and 10 uV of ripple. Inside the PLL's
+loop bandwidth the loop suppresses this FM, and these figures apply to the part of the supply's
+noise that lies outside it. The tail's cascoded mirror sets the amplitude, so the amplitude
+itself hardly moves with VDD.
+
+Power-up and supply ramps
+-------------------------
+
+The precharge of the coupled nodes (DUMP, then PC) sets them to their bias within a few ns of a
+supply step of about 1 ns, which is how every start-up row is run. Each pulse comes from an RC
+node that lags the supply by a few ns, so on a slower ramp neither pulse fires. The coupled nodes
+are then left where the coupling capacitors put them, above their bias, and relax through the
+bias resistors with a time constant of about 2.9 us. Until they settle, the frequency sits above
+its final value by the tuning gain times the residue.
+
+.. list-table:: Coupled nodes after a linear supply ramp from 0 V, VT 0.6 V
+   :header-rows: 1
+
+   * - Ramp
+     - Residue at the ramp's end, mV, tt
+     - Frequency error then, MHz, tt
+     - Settling to 10 mV, us, worst
+     - Settling to 1 mV, us, worst
+     - Run
+   * - 1 us
+     - 743
+     - 159
+     - 13.5 (ss_hot)
+     - 21.1 (ss_hot)
+     - SF
+   * - 10 us
+     - 245
+     - 52
+     - 10.3 (ss_hot)
+     - 17.8 (ss_hot)
+     - SF
+   * - 100 us
+     - 25
+     - 5.4
+     - 2.9 (ss_hot)
+     - 10.5 (ss_hot)
+     - SF
+
+A band search must wait after the supply reaches its final value until the coupled nodes are
+within 1 mV of their bias, where the frequency error is about 0.2 MHz (0.21 MHz at tt). Wait at
+least 22 us after the end of any ramp of 1 us or longer, and treat a ramp between 1 ns and 1 us
+like a 1 us ramp, since such ramps were not run and may fire the pulses in part. A supply dip of
+100 ns to 0.8, 0.6, 0.5 or 0.4 V fires the pulses partly or fully, leaves the coupled nodes up to
+218 mV from their bias (0.6 V at ff_cold, 44 MHz) and needs up to 15.2 us to settle within 1 mV
+(0.5 V at tt), so you should repeat a band search that a dip interrupted after that wait. PC
+always rose further than DUMP in these runs, so DUMP never fired alone. The figures come from
+the ``ramp`` bench (run SF), which simulates the extracted varactor alone with its tank pins on
+the supply, so nothing oscillates. The design note "Supply dependence of the frequency" gives
+every corner.
 
 Phase noise
 -----------
@@ -1225,7 +1385,8 @@ Not characterised
 -----------------
 
 The buffer, the coil and the wires between the blocks are not drawn. The following were not
-run: the pushing by supply ripple above the coupled nodes' bias corner, the TC added by a
-reference current that drifts with temperature, the settling of the coupled nodes after a slow
-supply ramp, and start-up at VT inside the range other than the nominal setting's 0.6 V. The open
-items are listed in ``signoff/pending``.
+run: start-up at VT between 0.1 and 1.1 V other than the nominal setting's 0.6 V, supply ramps
+between 1 ns and 1 us, the pushing at settings other than the nominal one (above the bias corner
+it follows the tuning gain at the setting), and the start-up, swing and stress rows with a
+reference current that drifts with temperature. The open items are listed in
+``signoff/pending``.

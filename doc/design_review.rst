@@ -15,9 +15,10 @@ corner: those of the DR and R rows from the project's benches (``signoff run
 signoff/snavel.toml`` or ``make crossings``), and those of the F rows from the design runs of the
 block concerned where no bench covers them. Rows F22 onwards were found on the extracted core,
 and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
-benches. Rows DR25, DR26 and DR31 come from a review of the extracted core at settings and conditions
+benches. Rows DR25 to DR32 come from a review of the extracted core at settings and conditions
 that the configurations did not cover, and their figures are from extracted runs unless they
-name the schematic. Where a row's fix names a figure, the circuit has
+name the schematic. The failing cases of DR27 to DR29 and DR32 quote the review's runs on the
+circuit as it then stood, and the fixes give the figures of the circuit as drawn now. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
 .. list-table::
@@ -413,6 +414,21 @@ since been drawn; the datasheet gives the extracted figures.
      - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
        pending: ``snavel:spec:startup_settings``, ``snavel:spec:startup_settings_time``,
        ``mc_setting``
+   * - DR27
+     - Supply pushing above the coupled nodes' bias corner is far larger than the DC figure. The
+       coupled nodes follow the tank (at VDD) through the coupling capacitors above about 55 kHz,
+       while their bias follows a share of VDD below it, and the review read +122 MHz/V within
+       20 ns of a 20 mV step against -9.5 MHz/V from DC runs.
+     - M
+     - Inherent in the topology, since VT is referenced to VSS and the tank to VDD. The
+       datasheet gives both figures, the corner and the supply noise and ripple that the VCO can
+       take. At the nominal setting the DC pushing is +9.2, -28.6 and +25.6 MHz/V and the fast
+       pushing +197.1, +180.8 and +193.9 MHz/V at tt, ss_hot and ff_cold, with the corner at 36
+       to 57 kHz. At 1 MHz the supply noise must stay below 7.2 nV/rtHz for -120 dBc/Hz and the
+       ripple below 10.2 uV for a -60 dBc spur (tt, ``make supply``, extracted core, design note
+       "Supply dependence of the frequency").
+     - ``pushing`` bench of ``benches/integrator.toml`` in ``make supply``, its records
+       ``doc/supply_fast_CORNER.txt``
    * - DR28
      - The TC rests on a reference current that is flat in temperature. The amplitude follows IREF
        and the frequency follows the amplitude, so a reference rising 3300 ppm/K moved the TC at
@@ -425,6 +441,21 @@ since been drawn; the datasheet gives the extracted figures.
        low end and the high end is extrapolated from the +6500 ppm/K run (``make iref-tc``,
        extracted core, 1.2 V, design note "Frequency TC and the reference current's drift").
      - ``make iref-tc`` (``tc`` bench with ``--at iref_tc``) and its record ``doc/iref_tc.txt``
+   * - DR29
+     - The precharge does not fire on a slow supply ramp. The review's 10 us ramp (schematic
+       varactor alone, tt) left DUMP and PC below 0.13 V and the coupled nodes at 0.40 V against
+       their 0.147 V bias, settling within 1 mV about 20 us later, while a band search may run.
+     - M
+     - The pulses are built for the 1 ns supply step of the start-up rows and stay so. The
+       datasheet gives the settling after 1, 10 and 100 us ramps and the wait before a band
+       search. On the extracted varactor alone the 10 us ramp leaves the coupled nodes at 0.416 V
+       against 0.172 V at tt. After the 1, 10 and 100 us ramps they settle within 1 mV in 19.2,
+       16.0 and 9.4 us at tt and 21.1, 17.8 and 10.5 us at ss_hot, so a band search must wait
+       22 us. Dips of 100 ns to
+       0.4 to 0.8 V fire the pulses partly or fully and need up to 15.2 us. PC rose further than
+       DUMP in every dip run, so DUMP did not fire alone.
+     - ``ramp`` bench of ``benches/integrator.toml`` in ``make supply``, its records
+       ``doc/supply_fast_CORNER.txt``
    * - DR30
      - The README's two commands failed on a fresh clone. ``make sim`` stopped on the missing
        extraction and on numpy, and ``make test`` on pytest.

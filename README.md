@@ -130,7 +130,11 @@ samples of the start-up bench at ss_hot on the schematic at one setting (`MC_SET
 code 3 with VT 1.1 V, the latest start of the `startup_settings` bench), `make crossings` runs every bench that
 judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
 devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
-at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the supply pushing at tt, `make cv`
+at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the DC pushing at tt and then the
+fast pushing, the supply noise and ripple that the VCO can take and the settling after slow supply
+ramps at tt, ss_hot and ff_cold (`benches/integrator.toml`), `make iref-tc` runs the TC with the
+reference current drifting with temperature, `make tuning-gain` records the tuning gain of every
+code against VT at the four corners and at 1.08 V, `make cv`
 maps the PMOS capacitance, `make plots` draws the datasheet's curves from the last sign-off run
 and `make layout-plots` the pictures of the drawn cells.
 
