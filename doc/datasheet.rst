@@ -876,7 +876,8 @@ referenced to VSS. Each coupled node is biased from a divider at 13.7 % of VDD t
 follow that share of a supply change and the varactor hardly sees it, so the DC pushing is small.
 Above the corner they follow the tank through the coupling capacitors, and a supply change acts
 like a change of VT the other way, so the pushing there is close to the tuning gain with the
-opposite sign. The frequency rises with VDD in both regions.
+opposite sign. Above the corner the frequency rises with VDD at every corner, while the small
+DC figure changes sign between them.
 
 .. list-table:: Supply pushing at the nominal setting (code 2, VT 0.6 V)
    :header-rows: 1
