@@ -33,6 +33,8 @@ XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
 XRC VT COM VSS rppd w=6u l=3u b=0
 
 * tracking bias, 0.165 V at 1.2 V rising 0.81 mV/K
+* As drawn, XRB is ten rsil segments whose ends add resistance, so the divider sits at 0.172 V
+* rising 0.84 mV/K at tt, and the extracted core's benches run that level.
 * Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so
 * the coupled node rises against the common node by as much. rhigh (-2300 ppm/K) over rsil
 * (+3100 ppm/K) gives that slope at 13.7 % of VDD, about 100 uA. The level sits a little high

@@ -787,8 +787,12 @@ large-signal capacitance (``doc/notes/tracking_bias.rst``). The kit's PMOS gains
 with heat at both edges of its depletion valley (``doc/notes/varactor_tc.rst`` and
 ``plots/pmos_cv.png``). In the head-to-tail wiring both drifts act like one bias error of about
 0.75 mV/K, so the varactor's coupled nodes are biased from an rhigh over rsil divider against the
-common node. It sits at 13.7 % of VDD (0.165 V at 1.2 V and 27 C) and rises 0.81 mV/K at tt, with
-0.184 V and 0.89 mV/K at resistors bcs and 0.152 V and 0.77 mV/K at wcs. The slope sits a little
+common node. As drawn it sits at 14.3 % of VDD (0.172 V at 1.2 V and 27 C) and rises 0.84 mV/K at
+tt, with 0.193 V and 0.92 mV/K at resistors bcs and 0.158 V and 0.79 mV/K at wcs (operating points
+of the extracted varactor alone at 0, 27 and 105 C). The schematic's divider gives 13.7 % (0.165 V
+and 0.81 mV/K at tt), because the drawn rsil leg is ten segments in series and each segment adds
+the resistance of its own ends. Every figure in this datasheet that is marked extracted comes
+from the drawn divider. The slope sits a little
 above the edges' drift, because at fast devices the frequency falls faster above 79 C. The coil's
 share is carried by the bank's fixed part, a PMOS of 720 um a side in strong inversion. Its gate
 sits at 0.382 V at 1.2 V and 27 C and rises 1.41 mV/K at tt, with 0.418 V and 1.47 mV/K at bcs
@@ -871,7 +875,7 @@ Supply pushing
 --------------
 
 The tank sits at VDD through the coil's centre tap, while VT and the varactor's common node are
-referenced to VSS. Each coupled node is biased from a divider at 13.7 % of VDD through about
+referenced to VSS. Each coupled node is biased from a divider at 14.3 % of VDD through about
 220 kohm and tied to its tank node through about 11 pF. Below the coupled nodes' bias corner they
 follow that share of a supply change and the varactor hardly sees it, so the DC pushing is small.
 Above the corner they follow the tank through the coupling capacitors, and a supply change acts
@@ -1256,7 +1260,7 @@ VCO", section 3 (Temperature compensation) and section 4 (VCO design, the NMOS-o
        the bands by about 1.7 % and costs about 6.5 % of amplitude at ss_hot
        (``doc/notes/tuning_fold.rst``).
    * - Varactor biased by the tuning voltage alone
-     - Coupled nodes biased at 13.7 % of VDD (0.165 V at 1.2 V and 27 C), rising 0.81 mV/K from
+     - Coupled nodes biased at 14.3 % of VDD as drawn (0.172 V at 1.2 V and 27 C), rising 0.84 mV/K from
        an rhigh over rsil divider, with a power-up precharge from a replica of the divider
      - The kit's PMOS valley edges drift about 0.75 mV/K, which acts like a VT error scaled by
        the tuning gain. Tracking it makes the TC independent of where the setting lands. A bias

@@ -113,8 +113,9 @@ since been drawn; the datasheet gives the extracted figures.
    * - DR15
      - The varactor sits at VDD - VT, so the frequency is pushed by the supply.
      - M
-     - The varactor now sits at 13.7 % of VDD less VT, and the datasheet states the pushing
-       (+8.6 MHz/V at tt from DC runs, ``make supply``) and claims supply rejection for the amplitude only.
+     - The varactor now sits at 14.3 % of VDD less VT as drawn, and the datasheet states the
+       pushing at DC (+8.6 MHz/V at tt) and above the bias corner (DR27), and claims supply
+       rejection for the amplitude only.
      - ``make supply`` (``doc/supply_tt.txt``), the datasheet
    * - DR16
      - The filter tau must count 1/gm of the diode and the mirror gates.
@@ -240,7 +241,8 @@ since been drawn; the datasheet gives the extracted figures.
        tt, 49.1 ppm/C at ss with bcs).
      - S
      - The varactor's tank-side terminals are coupled through cap_cmim and biased at 13.7 % of
-       VDD, rising 0.81 mV/K from an rhigh over rsil divider (12 % and 0.74 mV/K before DR25). The common node still follows VT. The
+       VDD in the schematic and 14.3 % as drawn, rising 0.81 and 0.84 mV/K at tt, from an rhigh
+       over rsil divider (12 % and 0.74 mV/K in the schematic before DR25). The common node still follows VT. The
        tuning gain is therefore negative (``doc/notes/tracking_bias.rst``).
      - ``tc`` at every corner and both passive crossings, ``tc_window`` at tt
    * - DR18
@@ -390,7 +392,8 @@ since been drawn; the datasheet gives the extracted figures.
      - The B devices' strips moved from the well to VSS, so no channel can form in them at any
        VT, and their inversion foot is gone at every corner. To restore the compensation that the
        foot carried, the fixed part's gate divider is all rhigh (DR24), the fixed part is 720 um,
-       and the tracking divider sits at 13.7 % of VDD (0.81 mV/K). Three attempts are recorded in
+       and the tracking divider sits at 13.7 % of VDD in the schematic (0.81 mV/K) and 14.3 % as
+       drawn (0.84 mV/K). Three attempts are recorded in
        the design note "Tuning fold at the bottom of VT". The ff_wcs TC that the fix was meant to
        bring to 20 ppm/C is 39.2 ppm/C, because the frequency there bows with temperature
        (an ideal linear bias reaches no better than about 25 ppm/C on the schematic).

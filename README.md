@@ -16,7 +16,7 @@ differential source follower drives the PLL's first divider.
         TP ---+--- TN              tank nodes, DC at VDD
         |            |
         +- varactor -+--- VT       head-to-tail PMOS pairs behind cap_cmim, common node from VT,
-        |            |             coupled nodes at 13.7 % of VDD rising 0.81 mV/K, precharged
+        |            |             coupled nodes at 14.3 % of VDD rising 0.84 mV/K, precharged
         +- bank -----+--- B0 B1    strong-inversion PMOS, cap_cmim, 2 switched bits
         +- pair -----+             cross-coupled NMOS, gates wired across in vco
         |     |      |
