@@ -345,13 +345,14 @@ def flicker_corner(frequency, density):
 BENCHES = {"startup": startup, "startup_settings": startup_settings, "swing": swing, "tuning": tuning, "pn": pn}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=None, module="meas.post"):
+    benches = BENCHES if benches is None else benches
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     print(f"measuring {argv[1]} in {folder()}", file=sys.stderr)
     try:
-        BENCHES[argv[1]]()
+        benches[argv[1]]()
     except vco.MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas import vco
+from meas import post, vco
 from meas.post import SETTLED_WINDOW, folder, settled_frequency, supply
 
 # Pushing runs
@@ -303,16 +303,7 @@ BENCHES = {"pushing": pushing, "ramp": ramp}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m meas.supply {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    print(f"measuring {argv[1]} in {folder()}", file=sys.stderr)
-    try:
-        BENCHES[argv[1]]()
-    except vco.MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.main(argv, BENCHES, "meas.supply")
 
 
 if __name__ == "__main__":
