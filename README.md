@@ -76,6 +76,13 @@ no tracking bias gives 74.8 ppm/C at tt (59.6 and 79.5 ppm/C at ss_hot and ff_co
 0.5 mV, an open case. Every open item, with its reason, is in
 `signoff/pending`, and `make test` prints it.
 
+The datasheet (`doc/datasheet.rst`, section "What the VCO needs from the PLL") gives what the rows
+do not judge and your PLL must allow for: at 1 MHz at most 7.2 nV/rtHz of supply noise and 10 uV
+of ripple (the pushing above the coupled nodes' 36 to 57 kHz bias corner is about +200 MHz/V,
+against +9 MHz/V at DC at tt), IREF drifting by -1800 to +6500 ppm/K at most, a 22 us wait
+before a band search after a slow supply ramp, and a tuning gain of -32 to -472 MHz/V, each with
+the run that made it.
+
 ## Ports
 
 | Port | Direction | Function |
