@@ -16,8 +16,7 @@ LIMITS = ROOT / "signoff" / "snavel.limits.toml"
 TEMPERATURES = (0, 27, 53, 79, 105)
 REFERENCE = 27.0
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
-# Unanchored, since two runs' lines can share one line of an older log
-RUN_LINE = re.compile(r"run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: [\d.]+ GHz, output ([\d.]+) mV")
+RUN_LINE = re.compile(r"^run\d+: code (\d), VT ([\d.]+) V, ([\d.]+) C: [\d.]+ GHz, output ([\d.]+) mV$", re.M)
 FOLDER = re.compile(r"^(\w+?)_iref_tc_(-?[\d.]+)_vdd_([\d.]+)$")
 SPAN = 20000.0
 STEP = 10.0
