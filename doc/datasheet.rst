@@ -355,6 +355,10 @@ in its value tables, because the buffer has no layout.
      - ``make crossings`` at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high, recorded in
        ``doc/crossings.txt``
      - extracted
+   * - DV
+     - ``make divider``: operating points of the varactor alone at 0, 27 and 105 C, 1.2 V, at tt,
+       ff_cold (resistors bcs) and ss_hot (wcs), recorded in ``doc/divider.txt``
+     - extracted varactor alone, and schematic
    * - TG
      - ``make tuning-gain``: the ``tuning`` bench at tt, ss_hot, ss_cold and ff_cold, and at tt
        and ff_cold on 1.08 V, recorded in ``doc/tuning_gain.txt``
@@ -788,9 +792,8 @@ with heat at both edges of its depletion valley (``doc/notes/varactor_tc.rst`` a
 ``plots/pmos_cv.png``). In the head-to-tail wiring both drifts act like one bias error of about
 0.75 mV/K, so the varactor's coupled nodes are biased from an rhigh over rsil divider against the
 common node. As drawn it sits at 14.3 % of VDD (0.172 V at 1.2 V and 27 C) and rises 0.84 mV/K at
-tt, with 0.193 V and 0.92 mV/K at resistors bcs and 0.158 V and 0.79 mV/K at wcs (operating points
-of the extracted varactor alone at 0, 27 and 105 C). The schematic's divider gives 13.7 % (0.165 V
-and 0.81 mV/K at tt), because the drawn rsil leg is ten segments in series and each segment adds
+tt, with 0.193 V and 0.92 mV/K at resistors bcs and 0.158 V and 0.79 mV/K at wcs (run DV, the
+slope from 0 to 105 C). The schematic's divider gives 13.7 % (0.165 V and 0.81 mV/K at tt, DV), because the drawn rsil leg is ten segments in series and each segment adds
 the resistance of its own ends. Every figure in this datasheet that is marked extracted comes
 from the drawn divider. The slope sits a little
 above the edges' drift, because at fast devices the frequency falls faster above 79 C. The coil's

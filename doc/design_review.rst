@@ -241,9 +241,10 @@ since been drawn; the datasheet gives the extracted figures.
        tt, 49.1 ppm/C at ss with bcs).
      - S
      - The varactor's tank-side terminals are coupled through cap_cmim and biased at 13.7 % of
-       VDD in the schematic and 14.3 % as drawn, rising 0.81 and 0.84 mV/K at tt, from an rhigh
-       over rsil divider (12 % and 0.74 mV/K in the schematic before DR25). The common node still follows VT. The
-       tuning gain is therefore negative (``doc/notes/tracking_bias.rst``).
+       VDD in the schematic and 14.3 % as drawn, rising 0.81 and 0.84 mV/K at tt (``make
+       divider``), from an rhigh over rsil divider (12 % and 0.74 mV/K in the schematic before
+       DR25). The common node still follows VT. The tuning gain is therefore negative
+       (``doc/notes/tracking_bias.rst``).
      - ``tc`` at every corner and both passive crossings, ``tc_window`` at tt
    * - DR18
      - ``tc`` could choose a code that never reaches 2.5 GHz.

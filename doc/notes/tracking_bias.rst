@@ -75,4 +75,5 @@ and at ff that foot lies nearest zero bias and widens with heat. A bias below 0.
 0.75 mV/K from a divider of kit resistors, so the fix was made in the devices instead: the B
 devices' strips sit on VSS, so no channel forms in them (``doc/notes/tuning_fold.rst``). The
 divider now sits at 13.7 % of VDD and rises 0.81 mV/K in the schematic, and at 14.3 % and
-0.84 mV/K as drawn, where the ends of its ten rsil segments add to the bottom leg.
+0.84 mV/K as drawn, where the ends of its ten rsil segments add to the bottom leg (``make
+divider``, ``doc/divider.txt``).

@@ -80,7 +80,7 @@ rises 0.81 mV/K at tt (0.184 V and 0.89 mV/K at res bcs, 0.152 V and 0.77 mV/K a
 an operating point of the divider at 0, 27 and 105 C). Those are the schematic's figures. As
 drawn, the rsil leg is ten segments of 23 um, each with its own ends, and the divider sits at
 14.3 % of VDD (0.172 V) and rises 0.84 mV/K at tt (0.193 V and 0.92 mV/K at res bcs, 0.158 V and
-0.79 mV/K at res wcs, operating points of the extracted varactor alone). The whole-VCO benches
+0.79 mV/K at res wcs, ``make divider``, which records both views in ``doc/divider.txt``). The whole-VCO benches
 run the drawn divider. With VT at 0.1 to 1.1 V, x runs from about
 0.06 V down to -0.94 V. The B devices (1300 um, strips on VSS) tune on their accumulation edge,
 which covers most of each band from VT 0.5 to 1.1 V, and the A devices (300 um) add their

@@ -77,11 +77,11 @@ no tracking bias gives 74.8 ppm/C at tt (59.6 and 79.5 ppm/C at ss_hot and ff_co
 `signoff/pending`, and `make test` prints it.
 
 The datasheet (`doc/datasheet.rst`, section "What the VCO needs from the PLL") gives what the rows
-do not judge and your PLL must allow for: at 1 MHz at most 7.2 nV/rtHz of supply noise and 10 uV
-of ripple (the pushing above the coupled nodes' 36 to 57 kHz bias corner is about +200 MHz/V,
-against +9 MHz/V at DC at tt), IREF drifting by -1800 to +6500 ppm/K at most, a 22 us wait
-before a band search after a slow supply ramp, and a tuning gain of -32 to -472 MHz/V, each with
-the run that made it.
+do not judge and your PLL must allow for, all on the extracted core: at 1 MHz at most 7.2 nV/rtHz
+of supply noise and 10 uV of ripple, because the pushing above the coupled nodes' 36 to 57 kHz
+bias corner is about +200 MHz/V against +9 MHz/V at DC at tt, and a 22 us wait before a band
+search after a slow supply ramp (both `make supply`), IREF drifting by -1800 to +6500 ppm/K at
+most (`make iref-tc`), and a tuning gain of -32 to -472 MHz/V (`make tuning-gain`).
 
 ## Ports
 
@@ -141,7 +141,8 @@ at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the DC pushing at t
 fast pushing, the supply noise and ripple that the VCO can take and the settling after slow supply
 ramps at tt, ss_hot and ff_cold (`benches/integrator.toml`), `make iref-tc` runs the TC with the
 reference current drifting with temperature, `make tuning-gain` records the tuning gain of every
-code against VT at the four corners and at 1.08 V, `make cv`
+code against VT at the four corners and at 1.08 V, `make divider` reads the varactor's tracking
+divider as drawn and in the schematic, `make cv`
 maps the PMOS capacitance, `make plots` draws the datasheet's curves from the last sign-off run
 and `make layout-plots` the pictures of the drawn cells.
 
