@@ -17,11 +17,14 @@ foreach code 0 1 2 3
     alterparam bit1 = $&high
     alterparam vtune = $tune
     reset
-    save v(outp) v(outn) v(vt) v(b0) v(b1) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
+    save v(outp) v(outn) v(vt) v(b0) v(b1) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn) v(xdut.tp) v(xdut.tn) v(xdut.xc.xv.pc) v(xdut.xc.xv.vq)
     tran 1p 70n 0 3p uic
     let vbuf = v(outp) - v(outn)
     let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
-    wrdata startup_{$code}_{$tune}.dat vbuf v(vt) v(b0) v(b1) qcm
+    let vtank = v(xdut.tp) - v(xdut.tn)
+    let pc = v(xdut.xc.xv.pc)
+    let vq = v(xdut.xc.xv.vq)
+    wrdata startup_{$code}_{$tune}.dat vbuf v(vt) v(b0) v(b1) qcm vtank pc vq
     destroy
   end
 end

@@ -16,6 +16,8 @@ SETTLED_WINDOW = (20e-9, 30e-9)
 TUNING_POINTS = [0.1, 0.2, 0.3, 0.45, 0.6, 0.75, 0.9, 1.1]
 START_POINTS = [0.1, 1.1]
 SETTING_TOLERANCE = 5e-3
+# PC counts as fallen below this fraction of VDD
+PC_OFF = 0.1
 TUNING_SENSE = -1
 # VT that a charge pump on 1.08 V reaches
 PUMP_WINDOW = (0.2, 0.9)
@@ -98,11 +100,12 @@ def startup_settings():
                                f"unexpected {sorted(set(runs) - expected)}")
 
     # judge every run before failing on any, so the log shows them all
-    peaks, starts, errors = {}, {}, []
+    peaks, starts, growths, errors = {}, {}, {}, []
     for code, tune in sorted(expected):
         label = f"code {code}, VT {tune} V"
         try:
-            peaks[code, tune], starts[code, tune] = settled_start(vco.load(runs[code, tune]), code, tune)
+            wave = vco.load(runs[code, tune])
+            peaks[code, tune], starts[code, tune] = settled_start(wave, code, tune)
         except vco.MeasureError as error:
             print(f"{label}: {error}", file=sys.stderr)
             errors.append(label)
@@ -110,6 +113,14 @@ def startup_settings():
         started = starts[code, tune]
         when = "never holds 200 mV" if started is None else f"holds 200 mV from {started * 1e9:.3f} ns"
         print(f"{label}: smallest peak {peaks[code, tune] * 1e3:.2f} mV, {when}", file=sys.stderr)
+        try:
+            growths[code, tune] = growth(wave)
+        except vco.MeasureError as error:
+            print(f"{label}: no envelope time constant or seed: {error}", file=sys.stderr)
+            continue
+        tau, seed, fallen, offset = growths[code, tune]
+        print(f"{label}: envelope time constant {tau * 1e9:.3f} ns, seed {seed * 1e3:.3f} mV when PC has fallen at "
+              f"{fallen * 1e9:.2f} ns, coupled nodes {offset * 1e3:+.2f} mV from their bias", file=sys.stderr)
     if errors:
         raise vco.MeasureError(f"no trustworthy start-up at {'; '.join(errors)}")
 
@@ -117,6 +128,7 @@ def startup_settings():
     weakest = min(peaks, key=peaks.get)
     print(f"smallest peak at code {weakest[0]}, VT {weakest[1]} V", file=sys.stderr)
     print(f"vbuf_min_mv = {smallest * 1e3:.2f}")
+    growth_figures(growths, expected)
     late = sorted(setting for setting, started in starts.items() if started is None)
     if late:
         raise vco.MeasureError("no start-up time, since the buffer never holds 200 mV at "
@@ -124,6 +136,38 @@ def startup_settings():
     slowest = max(starts, key=starts.get)
     print(f"latest start at code {slowest[0]}, VT {slowest[1]} V", file=sys.stderr)
     print(f"t_start_max_ns = {starts[slowest] * 1e9:.3f}")
+
+
+def growth(wave):
+    """Envelope time constant of the tank, its seed when PC has fallen, that time, and the coupled nodes' error then."""
+    for name in ("vtank", "pc", "qcm", "vq"):
+        if name not in wave:
+            raise vco.MeasureError(f"the run did not save {name}")
+    time, level = wave["time"], PC_OFF * supply()
+    tau = vco.envelope_tau(time, wave["vtank"])
+
+    # PC falls once it has been high
+    high = np.nonzero(wave["pc"] > (1 - PC_OFF) * supply())[0]
+    if len(high) == 0:
+        raise vco.MeasureError("PC never rises")
+    fallen = vco.falls_below(time, wave["pc"], level, after=time[high[0]])
+    seed = vco.seed(time, wave["vtank"], fallen)
+    return tau, seed, fallen, float(np.interp(fallen, time, wave["qcm"] - wave["vq"]))
+
+
+def growth_figures(growths, expected):
+    """Print the slowest growth, the smallest seed, the latest PC and the largest precharge error over the settings."""
+    missing = sorted(expected - set(growths))
+    if missing:
+        print("no growth figures, since " + "; ".join(f"code {code}, VT {tune} V" for code, tune in missing)
+              + " gave none", file=sys.stderr)
+        return
+    slowest = max(growths, key=lambda setting: growths[setting][0])
+    print(f"slowest growth at code {slowest[0]}, VT {slowest[1]} V", file=sys.stderr)
+    print(f"tau_env_max_ns = {growths[slowest][0] * 1e9:.3f}")
+    print(f"seed_min_mv = {min(values[1] for values in growths.values()) * 1e3:.4f}")
+    print(f"pc_off_max_ns = {max(values[2] for values in growths.values()) * 1e9:.3f}")
+    print(f"precharge_error_max_mv = {max(abs(values[3]) for values in growths.values()) * 1e3:.3f}")
 
 
 def settled_start(wave, code, tune):

@@ -10,6 +10,9 @@ VT_DRIFT_V = 0.5e-3
 AMPLITUDE_STEP = 0.05
 MIN_CYCLES = 8
 MIN_PEAK_V = 1e-3
+ENVELOPE_RANGE = (2e-3, 40e-3)
+MIN_FIT_CYCLES = 4
+SEED_SPAN = 0.5e-9
 
 
 class MeasureError(Exception):
@@ -124,6 +127,63 @@ def startup_time(time, signal, level, stop=None):
     if low[-1] == len(peaks) - 1:
         raise MeasureError(f"the oscillation never holds {level:.4g} V")
     return float(edges[low[-1] + 1])
+
+
+def envelope_tau(time, signal, low=ENVELOPE_RANGE[0], high=ENVELOPE_RANGE[1]):
+    """Time constant of an oscillation's exponential growth from low to high volts.
+
+    Each whole cycle gives one envelope point (half its peak-to-peak, at its middle). The fit takes
+    the unbroken run of cycles between low and high just before the first cycle that reaches high,
+    and regresses the logarithm of the envelope on time.
+    """
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
+        raise MeasureError("an envelope needs a time and a signal of the same length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("NaN or infinite values in the waveform")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    if not 0 < low < high:
+        raise MeasureError("the envelope range needs 0 < low < high")
+
+    # one point for every whole cycle
+    edges = rising_crossings(time, signal)
+    if len(edges) < 2:
+        raise MeasureError("no oscillation to fit an envelope to")
+    middles = (edges[:-1] + edges[1:]) / 2
+    envelope = np.array([np.ptp(signal[(time >= first) & (time <= last)]) / 2 for first, last in zip(edges[:-1], edges[1:])])
+
+    # cycles from the last one under low up to the first one at high
+    reached = np.nonzero(envelope >= high)[0]
+    if len(reached) == 0:
+        raise MeasureError(f"the envelope never grows to {1e3 * high:g} mV (largest {1e3 * envelope.max():.3g} mV)")
+    top = reached[0]
+    under = np.nonzero(envelope[:top] < low)[0]
+    bottom = under[-1] + 1 if len(under) else 0
+    if top - bottom < MIN_FIT_CYCLES:
+        raise MeasureError(f"only {top - bottom} cycles between {1e3 * low:g} and {1e3 * high:g} mV, too few to fit")
+
+    slope = np.polyfit(middles[bottom:top], np.log(envelope[bottom:top]), 1)[0]
+    if slope <= 0:
+        raise MeasureError("the envelope does not grow between the fit's limits")
+    return float(1 / slope)
+
+
+def seed(time, signal, at, span=SEED_SPAN):
+    """Half the peak-to-peak of a signal over span seconds from time at."""
+    return float(np.ptp(signal[window(time, at, at + span)]) / 2)
+
+
+def falls_below(time, signal, level, after=0.0):
+    """First time after `after` at which the signal falls through level, linearly interpolated."""
+    mask = time >= after
+    span_time, span = time[mask], signal[mask] - level
+    index = np.nonzero((span[:-1] >= 0) & (span[1:] < 0))[0]
+    if len(index) == 0:
+        raise MeasureError(f"the signal never falls below {level:.4g} V after {after:.4g} s")
+    first = index[0]
+    fraction = span[first] / (span[first] - span[first + 1])
+    return float(span_time[first] + fraction * (span_time[first + 1] - span_time[first]))
 
 
 def steady(time, signal, start, stop, limit=VT_DRIFT_V, name="VT", oscillation=None):

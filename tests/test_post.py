@@ -35,12 +35,36 @@ def test_weakest_and_latest_settings_are_found(runs, capsys):
     post.startup_settings()
     out, err = capsys.readouterr()
     values = figures(out)
-    assert set(values) == {"vbuf_min_mv", "t_start_max_ns"}
+    assert set(values) == {"vbuf_min_mv", "t_start_max_ns", "tau_env_max_ns", "seed_min_mv", "pc_off_max_ns",
+                           "precharge_error_max_mv"}
     assert values["vbuf_min_mv"] == pytest.approx(220, abs=3)
     assert "smallest peak at code 1, VT 1.1 V" in err
     # 1 mV exp(t / 8.3 ns) reaches 0.2 V at 44.0 ns, and the cycle holding it starts up to one period before
     assert 42.0 < values["t_start_max_ns"] < 44.5
     assert "latest start at code 3, VT 1.1 V" in err
+
+
+def test_slowest_growth_and_precharge_are_found(runs, capsys):
+    post.startup_settings()
+    out, err = capsys.readouterr()
+    values = figures(out)
+    # the tank grows by e every 8.3 ns at code 3, VT 1.1 V, and every 5 ns elsewhere
+    assert values["tau_env_max_ns"] == pytest.approx(8.3, rel=0.03)
+    assert "slowest growth at code 3, VT 1.1 V" in err
+    assert values["pc_off_max_ns"] == pytest.approx(12.9, abs=0.01)
+    assert values["precharge_error_max_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["seed_min_mv"] > 1
+
+
+def test_run_without_the_tank_gives_no_growth_figures(runs, capsys):
+    wave = vco.load(runs / NOMINAL)
+    names = [name for name in wave if name != "vtank"]
+    (runs / NOMINAL).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{wave[name][row]:.9e}" for name in names)
+                                                                 for row in range(len(wave["time"]))) + "\n")
+    post.startup_settings()
+    out, err = capsys.readouterr()
+    assert "tau_env_max_ns" not in out
+    assert "code 2, VT 0.1 V: no envelope time constant or seed: the run did not save vtank" in err
 
 
 def test_every_run_is_reported(runs, capsys):

@@ -280,3 +280,62 @@ def test_crossing_rejects_garbled_curves():
     for curve in ([(0.1, 2.5e9)], [(0.1, float("nan")), (0.6, 2.4e9)], [(0.1, -1.0), (0.6, 2.4e9)]):
         with pytest.raises(vco.MeasureError):
             vco.crossing(curve, 2.5e9)
+
+
+# Envelope growth and seed
+
+GROWTH_TAU = 1.5e-9
+
+
+def test_envelope_tau_within_two_percent():
+    wave = case("growth.dat")
+    tau = vco.envelope_tau(wave["time"], wave["vdiff"])
+    assert tau == pytest.approx(GROWTH_TAU, rel=0.02)
+
+
+def test_envelope_tau_catches_half_and_double():
+    wave = case("growth.dat")
+    tau = vco.envelope_tau(wave["time"], wave["vdiff"])
+    assert abs(tau / (2 * GROWTH_TAU) - 1) > 0.4
+    assert abs(tau / (GROWTH_TAU / 2) - 1) > 0.4
+
+
+def test_envelope_tau_ignores_the_sign():
+    wave = case("growth.dat")
+    assert vco.envelope_tau(wave["time"], -wave["vdiff"]) == pytest.approx(GROWTH_TAU, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["stuck.dat", "flat.dat", "sine.dat"])
+def test_envelope_that_never_grows_through_the_range_fails(name):
+    wave = case(name)
+    with pytest.raises(vco.MeasureError):
+        vco.envelope_tau(wave["time"], wave["vdiff"])
+
+
+def test_decaying_envelope_fails():
+    wave = case("growth.dat")
+    with pytest.raises(vco.MeasureError):
+        vco.envelope_tau(wave["time"], wave["vdiff"][::-1].copy())
+
+
+def test_envelope_of_garbled_input_fails():
+    wave = case("growth.dat")
+    time, signal = wave["time"], wave["vdiff"].copy()
+    signal[len(signal) // 2] = np.nan
+    for args in ((time, signal), (time, wave["vdiff"][:-1]), (time[::-1].copy(), wave["vdiff"]), ([], [])):
+        with pytest.raises(vco.MeasureError):
+            vco.envelope_tau(*args)
+
+
+def test_falls_below_known_answer():
+    time = np.linspace(0, 20e-9, 2001)
+    pulse = np.interp(time, [0, 1e-9, 12e-9, 13e-9], [0, 1.2, 1.2, 0])
+    # Falling from 1.2 V over 1 ns, it crosses 0.12 V at 12.9 ns.
+    assert vco.falls_below(time, pulse, 0.12, after=1e-9) == pytest.approx(12.9e-9, abs=1e-12)
+    with pytest.raises(vco.MeasureError):
+        vco.falls_below(time, pulse, 0.12, after=14e-9)
+
+
+def test_seed_is_half_the_peak_to_peak():
+    wave = case("sine.dat")
+    assert vco.seed(wave["time"], wave["vdiff"], 5e-9) == pytest.approx(AMPLITUDE, rel=5e-3)

@@ -37,6 +37,13 @@ write("flat.dat", ["time", "vdiff", "vt"], [time, np.zeros_like(time), vt])
 envelope = np.minimum(1e-3 * np.exp(time / 3e-9), 0.3)
 write("startup.dat", ["time", "vdiff", "vt"], [time, envelope * np.sin(2 * np.pi * FREQUENCY * time), vt])
 
+# Envelope growth: 0.5 mV growing by e every 1.5 ns from 5 ns, capped at 0.3 V
+grown = np.minimum(0.5e-3 * np.exp(np.maximum(time - 5e-9, 0) / 1.5e-9), 0.3)
+write("growth.dat", ["time", "vdiff", "vt"], [time, grown * np.sin(2 * np.pi * FREQUENCY * time + 0.37), vt])
+
+# A tone that holds 10 mV and never grows
+write("stuck.dat", ["time", "vdiff", "vt"], [time, 10e-3 * np.sin(2 * np.pi * FREQUENCY * time + 0.37), vt])
+
 # Garbled files
 (FOLDER / "empty.dat").write_text("")
 print("wrote empty.dat")
@@ -54,7 +61,9 @@ SETTINGS = FOLDER / "settings"
 SETTINGS.mkdir(exist_ok=True)
 SLOW = 0.6e9
 time = np.arange(0, 70e-9, 1 / SLOW / 20)
-HEADER = ["time", "vbuf", "v(vt)", "v(b0)", "v(b1)", "qcm"]
+HEADER = ["time", "vbuf", "v(vt)", "v(b0)", "v(b1)", "qcm", "vtank", "pc", "vq"]
+# PC falls from 1.08 V to VSS between 12 and 13 ns, so it is below 10 % of VDD from 12.9 ns
+PC = np.interp(time, [0, 12e-9, 13e-9, 70e-9], [1.08, 1.08, 0, 0])
 
 
 def start(rise, final):
@@ -64,10 +73,12 @@ def start(rise, final):
 
 def setting(name, code, tune, wave):
     bits = [np.full_like(time, 1.08 * bit) for bit in (code % 2, code // 2)]
-    write(f"settings/{name}", HEADER, [time, wave, np.full_like(time, tune), *bits, np.full_like(time, 0.13)])
+    columns = [time, wave, np.full_like(time, tune), *bits, np.full_like(time, 0.13), 1.2 * wave, PC, np.full_like(time, 0.128)]
+    write(f"settings/{name}", HEADER, columns)
 
 
 # Eight healthy runs: 300 mV holding 200 mV near 26 ns, but 220 mV at code 1 and 44 ns at code 3, VT 1.1 V
+# The tank is the buffer's wave times 1.2, so its envelope grows by e every 5 ns, or 8.3 ns at code 3, VT 1.1 V.
 for code in range(4):
     for tune in (0.1, 1.1):
         rise, final = 5e-9, 0.3
