@@ -21,7 +21,7 @@ Bxcm xcm 0 v=0.5*(v(xopen.xv.qp)+v(xopen.xv.qn))-v(xopen.xv.com)
 * tail alone, drain held at the core's source voltage through a current sense
 Ireft 0 ireft dc 250u ac 1
 Rreft ireft 0 1meg
-Xtailt ireft sense vbt 0 tail
+Xtailt ireft sense vbt b0o b1o 0 tail
 Vsense drain sense 0
 Vdrain drain 0 0.6
 Hsense tailnoise 0 Vsense 1

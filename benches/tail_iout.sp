@@ -1,10 +1,12 @@
 * Snavel tail output current
-* IREF as in the oscillator, S held where the pair puts it (0.6 V under the supply).
+* IREF as in the oscillator, S held where the pair puts it (0.6 V under the supply), bits at code 2.
 Iref 0 iref dc 250u
 Rref iref 0 1meg
 Vs s 0 {vdd - 0.6}
 Cvb vb 0 1p
-Xdut iref s vb 0 tail
+Vbit0 b0 0 0
+Vbit1 b1 0 {vdd}
+Xdut iref s vb b0 b1 0 tail
 
 .control
 op

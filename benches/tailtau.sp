@@ -6,8 +6,10 @@ Vsup vdd 0 {vdd}
 Iref 0 iref dc 250u ac 1
 Rref iref 0 1meg
 
-* tail with its real loads: the pair at its balanced point, the buffer and its divider load on VB
-Xtail iref s vb 0 tail
+* tail at code 2 with its real loads: the pair at its balanced point, the buffer and its divider load on VB
+Vbit0 b0 0 0
+Vbit1 b1 0 {vdd}
+Xtail iref s vb b0 b1 0 tail
 Xpair vdd vdd vdd vdd s 0 pair
 Xbuf vdd vdd outp outn vb vdd 0 buffer
 Xload outp outn vdd 0 divload

@@ -1,5 +1,5 @@
 * Tail mirror
-.subckt tail IREF S VB VSS
+.subckt tail IREF S VB B0 B1 VSS
 
 * Every mirror device repeats the unit w=8u l=0.96u. Its W/L of 8.3 keeps VDSsat near 0.2 V,
 * and its area, 0.64 of the former 10u/1.2u unit's, keeps tau under 4 ns at every corner.
@@ -20,6 +20,16 @@ XC G VSS cap_cmim w=10u l=10u
 * tail and its cascode
 XMT T G VSS VSS sg13_lv_nmos w=320u l=0.96u ng=40        ; 40 units for 2.5 mA, 10x the diode's 4-unit equivalent
 XMCT S IREF T VSS sg13_lv_nmos w=200u l=0.3u ng=20       ; 20 cascode units, 10x the reference's, hold T at X whatever S does
+
+* extra branch for code 3
+* Code 3 has the coil's smallest parallel resistance, so both bits add 8 units (about 0.45 mA)
+* to the tail. The switches sit in the unit's source, where their gates see the full supply, and
+* their 20 ohm in series takes about 8 % off the branch. The swing row bounds the branch, since
+* code 3 at VT 0.1 V reaches about 285 mV at ff_cold with it.
+XMTX TX G SX VSS sg13_lv_nmos w=64u l=0.96u ng=8         ; 8 units, a fifth of the tail
+XMCX S IREF TX VSS sg13_lv_nmos w=40u l=0.3u ng=4        ; 4 cascode units, the tail's ratio
+XSX0 SX B0 SY VSS sg13_lv_nmos w=80u l=0.13u ng=8
+XSX1 SY B1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8
 
 * VB feed to the buffer sinks
 * VB is taken from the diode node, so that IREF charges the sinks' gates directly and their

@@ -52,16 +52,25 @@ XRQN VQ QN VSS rhigh w=0.5u l=70u b=0
 * power-up pulses
 * Each RC node starts at VSS after the supply step and rises through its rppd, which spreads
 * less over the resistor corners than rhigh. Its inverter, skewed to switch near 60 % of VDD,
-* holds the pulse at VDD until then: about 4 ns for DUMP and 12 ns for PC at tt. The PMOS is wide
-* because PC drives about 0.6 pF of switch and footer gates.
+* holds the pulse at VDD until then: about 4 ns for DUMP and 10 ns for PC at tt.
 XRDS VDD DS VSS rppd w=0.5u l=15u b=0
 XCDS DS VSS cap_cmim w=17u l=17u
 XIDP DUMP DS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
 XIDN DUMP DS VSS VSS sg13_lv_nmos w=4u l=0.13u
 XRCS VDD CS VSS rppd w=0.5u l=55u b=0
-XCCS CS VSS cap_cmim w=17u l=17u
-XICP PC CS VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
-XICN PC CS VSS VSS sg13_lv_nmos w=4u l=0.13u
+XCCS CS VSS cap_cmim w=17u l=15u
+
+* PC through three inverters
+* PC must fall in about 0.2 ns, a fraction of the tank's period, or the kick below rings the
+* tank only weakly and the switches damp it while they turn off. A single inverter driven by the
+* slow RC node took 3 ns. The last stage's 24 um NMOS discharges the 1.4 pF of switch and footer
+* gates, and the first stage keeps the 60 % threshold.
+XIC1P PA CS VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XIC1N PA CS VSS VSS sg13_lv_nmos w=2u l=0.13u
+XIC2P PB PA VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XIC2N PB PA VSS VSS sg13_lv_nmos w=4u l=0.13u
+XIC3P PC PB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2
+XIC3N PC PB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 
 * precharge of the coupled nodes
 * The supply step lifts each coupled node to about 1 V through its coupling capacitor, and
@@ -69,12 +78,14 @@ XICN PC CS VSS VSS sg13_lv_nmos w=4u l=0.13u
 * nodes to VSS while the tank rises. PC then connects them to a 40x replica of the bias
 * divider, which lifts them to the bias level in a few ns. The replica's footer stays on after
 * the switches open, because its source sits at VSS and theirs at the bias level. The switches
-* damp the tank while they are on, so the 22 fF from PC to QP kicks it by about 1 mV as PC
+* damp the tank while they are on, so the 22 fF from PC to QP kicks it by about 2 mV as PC
 * falls, and the oscillation restarts from a known seed.
 XDP QP DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XDN QN DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XRRT VDD VR VSS rhigh w=20u l=3.4u b=0
-XRRB VR VF VSS rsil w=4u l=20u b=0
+* The bottom leg is 5 % long, so the coupled nodes sit about 3 mV over the bias before PC falls
+* and the switches' channel charge takes them back to it.
+XRRB VR VF VSS rsil w=4u l=21u b=0
 XMRF VF PC VSS VSS sg13_lv_nmos w=400u l=0.13u ng=80
 XSP QP PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XSN QN PC VR VSS sg13_lv_nmos w=80u l=0.13u ng=16

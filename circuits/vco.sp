@@ -12,7 +12,7 @@ XK TP TN B0 B1 VDD VSS bank
 XP TP TN GP GN S VSS pair
 
 * bias
-XT IREF S VB VSS tail
+XT IREF S VB B0 B1 VSS tail
 
 * output
 XB TP TN OUTP OUTN VB VDD VSS buffer
