@@ -478,6 +478,59 @@ def draw_tail(d):
     # MIM bottom plate to the right tap column
     d.stack(edge - 0.5, yr - 0.5, edge + 0.1, yr + 0.5, "Metal1", "Metal5")
 
+    # code-3 branch left of the rows: XSX1, XSX0, XMTX and XMCX stacked in series, bottom up
+    # Each row's drain bar lies on the next row's source bar, joined by a Via1 row.
+    xb = -edge - 8.0
+    stack = [("XSX1", 5.0, 0.13, 16), ("XSX0", 5.0, 0.13, 16), ("XMTX", 8.0, 0.96, 8), ("XMCX", 10.0, 0.3, 4)]
+    branch, y = {}, -1.0
+    for name, wf, length, nf in stack:
+        width = nf * (length + 0.38) + 0.30
+        branch[name] = mos_row(d, "nmos", wf, length, nf, xb - width / 2, y)
+        y += wf + 1.29
+    for low, high in zip(stack, stack[1:]):
+        src = branch[high[0]]["s"]
+        drn = branch[low[0]]["d"]
+        x1, x2 = max(src[0], drn[0]), min(src[2], drn[2])
+        d.vias("Via1", x1 + 0.05, src[1] + 0.045, x2 - 0.05, src[3] - 0.045)
+
+    # gates out to pads in the gap beside the rows' tap column
+    pad = (-edge - 2.05, -edge - 1.45)
+    def gate_pad(name, y1, y2):
+        g = branch[name]["g"]
+        d.rect("Metal1", g[2] - 0.1, g[1], pad[1], g[3])
+        d.rect("Metal1", pad[0], g[1], pad[1], y2)
+        return y1, y2
+    for name, net in (("XSX1", "B1"), ("XSX0", "B0")):
+        g = branch[name]["g"]
+        gate_pad(name, g[1], g[1] + 0.5)
+        d.stack(pad[0], g[1], pad[1], g[1] + 0.5, "Metal1", "Metal2")
+        d.label(net, "Metal2", pad[0], g[1], pad[1], g[1] + 0.5)
+
+    # XMTX gate to the mirror's G bus in Metal4
+    gbus = rows["A"]["G"]
+    gate_pad("XMTX", gbus[1], gbus[3])
+    d.stack(pad[0], gbus[1], pad[1], gbus[3], "Metal1", "Metal4")
+    d.stack(gbus[0], gbus[1], gbus[0] + 0.6, gbus[3], "Metal2", "Metal4")
+    d.rect("Metal4", pad[0], gbus[1], gbus[0] + 0.6, gbus[3])
+
+    # XMCX gate to IREF in Metal5, over the cascodes to XRL's Metal3 riser
+    yi = (ctop - 0.13, ctop + 0.27)
+    gate_pad("XMCX", *yi)
+    d.stack(pad[0], yi[0], pad[1], yi[1], "Metal1", "Metal5")
+    d.stack(11.6, yi[0], 12.4, yi[1], "Metal3", "Metal5")
+    d.rect("Metal5", pad[0], yi[0], 12.4, yi[1])
+
+    # XMCX drain to the S strap in Metal3
+    drn = branch["XMCX"]["d"]
+    d.stack(drn[0], drn[1], drn[2], drn[3], "Metal2", "Metal3")
+    d.rect("Metal3", drn[0], drn[1], drn[2], ytop)
+    d.rect("Metal3", drn[0], dtop + 0.9, casc[0]["d"][0], ytop)
+
+    # XSX1 source to the VSS strap, and a tap column on the branch's far side
+    tap_x = xb - 5.6 - 0.8
+    d.rect("Metal1", tap_x, -2.4, -edge, branch["XSX1"]["s"][3])
+    ptap(d, tap_x, -2.4, tap_x + 0.4, branch["XMCX"]["d"][3], contacts=(tap_x, -2.0, tap_x + 0.4, branch["XMCX"]["d"][3]))
+
 
 # ---- bank (drawn by draw_bank) ----
 
@@ -996,14 +1049,15 @@ def mim(d, risers, x, ytop, w, l, plus, minus):
     return x + w + 0.6
 
 
-def inverter(d, risers, x, ytop, vin, vout):
-    """PMOS 2 x 8 um over an ntap on VDD, NMOS 4 um over a ptap on VSS, side by side."""
-    y = ytop - (8.0 + 0.18 + 0.85)
-    p = finger_row(d, "pmos", 8.0, 0.13, 2, x, y, tap="merge")
-    d.rect("NWell", p["x"][0] - 0.4, p["bottom"] - 0.3, p["x"][1] + 0.4, y + 8.4)
+def inverter(d, risers, x, ytop, vin, vout, pmos=(8.0, 2), nmos=(4.0, 1)):
+    """PMOS over an ntap on VDD, NMOS over a ptap on VSS, side by side, each given as (finger width um, fingers)."""
+    (pw, pn), (nw, nn) = pmos, nmos
+    y = ytop - (pw + 0.18 + 0.85)
+    p = finger_row(d, "pmos", pw, 0.13, pn, x, y, tap="merge")
+    d.rect("NWell", p["x"][0] - 0.4, p["bottom"] - 0.3, p["x"][1] + 0.4, y + pw + 0.4)
     xn = p["x"][1] + 3.5
-    yn = ytop - (4.0 + 0.18 + 0.85)
-    n = finger_row(d, "nmos", 4.0, 0.13, 1, xn, yn, tap="merge")
+    yn = ytop - (nw + 0.18 + 0.85)
+    n = finger_row(d, "nmos", nw, 0.13, nn, xn, yn, tap="merge")
     for pads, rail in ((p, "VDD"), (n, "VSS")):
         risers.pad(vin, *pads["g"])
         risers.pad(vout, *pads["d"], metal="Metal2")
@@ -1020,9 +1074,9 @@ def draw_varactor(d):
         risers.track(net, -1.7 - 1.2 * n, 0.6)
     risers.track("VSS", -7.1, 2.0)
     risers.track("VDD", -9.5, 2.0)
-    for n, net in enumerate(["DS", "CS", "VF", "VT"]):
+    for n, net in enumerate(["DS", "CS", "VF", "VT", "PA", "PB"]):
         risers.track(net, -11.3 - 1.2 * n, 0.6)
-    lower = -16.5
+    lower = -18.9
 
     # capacitor rows, then the coupled node's track and the coupling caps over them
     y0, rows = 2.5, 5
@@ -1092,7 +1146,7 @@ def draw_varactor(d):
     x = mim(d, risers, x, lower, 17.0, 17.0, "DS", "VSS") + 3.0
     x = resistor(d, risers, "rppd", 0.5, 15.0, 1, x, lower - 0.3, "VDD", "DS") + 3.0
     x = inverter(d, risers, x, lower - 0.3, "DS", "DUMP") + 3.0
-    x = resistor(d, risers, "rsil", 4.0, 20.0, 1, x, lower - 0.3, "VR", "VF") + 3.0
+    x = resistor(d, risers, "rsil", 4.0, 21.0, 1, x, lower - 0.3, "VR", "VF") + 3.0
     xm = finger_row(d, "nmos", 5.0, 0.13, 80, x, lower - 0.3 - 6.03, tap="merge")
     risers.pad("PC", *xm["g"])
     risers.pad("VF", *xm["d"], metal="Metal2")
@@ -1103,9 +1157,11 @@ def draw_varactor(d):
     x = resistor(d, risers, "rsil", 1.0, 23.0, 10, x, lower - 0.3, "VQ", "VSS", pitch=2.0) + 3.0
     x = mim(d, risers, x, lower, 20.0, 20.0, "VQ", "VSS") + 3.8
     x = resistor(d, risers, "rppd", 6.0, 3.0, 1, x, lower - 0.3, "VT", "COM") + 3.0
-    x = inverter(d, risers, x, lower - 0.3, "CS", "PC") + 3.0
+    x = inverter(d, risers, x, lower - 0.3, "PB", "PC", pmos=(8.0, 2), nmos=(4.0, 6)) + 3.0
+    x = inverter(d, risers, x, lower - 0.3, "PA", "PB", pmos=(4.0, 2), nmos=(4.0, 1)) + 3.0
+    x = inverter(d, risers, x, lower - 0.3, "CS", "PA", pmos=(4.0, 2), nmos=(2.0, 1)) + 3.0
     x = resistor(d, risers, "rppd", 0.5, 11.0, 5, x, lower - 0.3, "VDD", "CS", pitch=1.5) + 3.0
-    mim(d, risers, x, lower, 17.0, 17.0, "CS", "VSS")
+    mim(d, risers, x, lower, 17.0, 15.0, "CS", "VSS")
 
     risers.finish()
     for net in ("VSS", "VDD", "VT"):
