@@ -152,7 +152,10 @@ def growth(wave):
         raise vco.MeasureError("PC never rises")
     fallen = vco.falls_below(time, wave["pc"], level, after=time[high[0]])
     seed = vco.seed(time, wave["vtank"], fallen)
-    return tau, seed, fallen, float(np.interp(fallen, time, wave["qcm"] - wave["vq"]))
+
+    # PC's edge kicks the divider through the wiring, so its settled level is the bias
+    bias = vco.average(time, wave["vq"], *STARTUP_WINDOW)
+    return tau, seed, fallen, float(np.interp(fallen, time, wave["qcm"])) - bias
 
 
 def growth_figures(growths, expected):
