@@ -89,9 +89,9 @@ cv: $(VENV_READY)
 	$(PYTHON) benches/pmos_cv.py
 
 # Run mismatch samples of the start-up bench at ss_hot at one setting and record the yield
-# The setting defaults to code 3 at VT 1.1 V, which starts last and gives the smallest buffer
-# peak of the startup_settings bench at ss_hot on the extracted core.
-MC_SETTING = bit0=1 bit1=1 vtune=1.1
+# The setting defaults to code 1 at VT 1.1 V, which gives the smallest buffer peak of the
+# startup_settings bench at ss_hot, on the schematic and on the extracted core.
+MC_SETTING = bit0=1 bit1=0 vtune=1.1
 MC_SAMPLES = 200
 MC_OUT = build/signoff/mc
 MC_RECORD = doc/mc_ss_hot.txt

@@ -63,8 +63,8 @@ XCCS CS VSS cap_cmim w=17u l=15u
 * PC through three inverters
 * PC must fall in about 0.2 ns, a fraction of the tank's period, or the kick below rings the
 * tank only weakly and the switches damp it while they turn off. A single inverter driven by the
-* slow RC node took 3 ns. The last stage's 24 um NMOS discharges the 1.4 pF of switch and footer
-* gates, and the first stage keeps the 60 % threshold.
+* slow RC node took about 6 ns. The last stage's 24 um NMOS discharges the 0.6 pF of switch and
+* footer gates, and the first stage keeps the 60 % threshold.
 XIC1P PA CS VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XIC1N PA CS VSS VSS sg13_lv_nmos w=2u l=0.13u
 XIC2P PB PA VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2

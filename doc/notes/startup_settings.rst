@@ -7,6 +7,15 @@ bench starts the whole VCO from the same 1 ns supply step as ``startup`` at ever
 (``vbuf_min_mv``) and the latest time from which every cycle holds 200 mV (``t_start_max_ns``).
 A run that never holds 200 mV gives no start-up time, and the bench then fails both rows.
 
+The post also reads how the oscillation grows. It fits the logarithm of the tank's per-cycle
+envelope (half the peak-to-peak of each cycle of TP - TN) between 2 and 40 mV against time and
+gives the largest time constant over the eight runs (``tau_env_max_ns``). It finds the moment
+at which PC falls below 10 % of VDD and gives the latest one (``pc_off_max_ns``), the smallest
+seed, which is half the tank's peak-to-peak over the 0.5 ns from then (``seed_min_mv``), and
+the largest distance of the coupled nodes' mean from the divider's settled level at that moment
+(``precharge_error_max_mv``). No row judges these four figures. A run whose envelope never
+grows through the fit's range gives none of them, and the log says why.
+
 First results
 -------------
 
@@ -160,3 +169,198 @@ setting needs a faster start. It stays open in ``signoff/pending``
 value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 52 to 144 mV and VT moves
 by 0.53 to 0.69 mV in the window. The schematic runs lower than the extracted core (2.353 against
 2.394 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.
+
+Start-up within the PLL's budgets
+---------------------------------
+
+The architecture document ("Snavel architecture", section "Revision for the PLL", subsection
+"Start-up at every setting") sets budgets for the envelope time constant, the seed, the
+precharge pulse, the amplitude and the start-up time at every setting. The design below meets
+all of them except the envelope time constant at VT 1.1 V, which stays open.
+
+Cause
+~~~~~
+
+Rerun with PC and the tank saved (scratch copies of ``signoff sim signoff/snavel.toml startup
+--corner ss_hot --samples 0 --at bit0=0,1 --at bit1=0,1 --at vtune=0.1,1.1``, extracted), the
+core before these changes gave the following at ss_hot. PC was driven by one inverter from its
+slow RC node, so it took 5.8 ns to fall from 90 to 10 % of VDD, which it reached at 18.15 ns. While it fell,
+the switches damped the tank and the kick from PC to QP was spread over several periods, so the
+tank held only 0.007 to 0.033 mV when PC had fallen. The envelope then grew with time
+constants of 1.31, 1.75, 1.88 and 2.50 ns at codes 0 to 3 with VT 1.1 V (0.88, 1.16, 1.28 and
+1.65 ns at VT 0.1 V), and code 3 with VT 1.1 V held 200 mV only from 48.0 ns.
+
+A small-signal analysis of the closed loop (an AC run of the whole core at its operating point
+with a current injected across the tank, in which the real part of the admittance at
+resonance is the net conductance) gives the same time constants within 3 %. At code 2 with VT
+1.1 V the pair's negative conductance exceeds the losses, of which the coil alone takes about
+4.9 mS at 105 C, by only 2.66 mS, while 1.6 ns needs 3.06 mS. Each loss that can be removed
+is small: the bank's 6 kohm across the tank gives 0.15 mS, the bit-1 switch 0.23 mS and the
+precharge switches, off, 0.04 mS.
+
+Fix
+~~~
+
+The chosen levers leave the nominal setting's 2.5 mA tail and the setting of the TC rows, code
+1, untouched.
+
+- PC now passes through three inverters. The first keeps the 60 % threshold on the RC node, and
+  the last, with a 24 um NMOS, discharges the 0.6 pF of switch and footer gates in 0.23 ns
+  (90 to 10 % at ss_hot), so the 22 fF kick reaches the tank as one step. The RC node's capacitor went from 17
+  to 15 um a side, so PC falls earlier.
+- The replica's bottom leg is 5 % longer (21 um). The switches' channel charge, which a sharp
+  edge shares out between both sides, pulls the coupled nodes down by about 2 mV as PC falls,
+  so they now sit 0.2 to 2.6 mV over the bias before it at ss_hot.
+- At code 3 both bits switch a branch of 8 mirror units, with 4 cascode units, into the tail
+  through two 80 um NMOS switches in the branch's source. The tail then carries 2.970 to 3.005
+  mA at code 3 and 2.508 to 2.532 mA at code 2 (the ``tail_iout`` deck at tt, ss_hot and
+  ff_cold, extracted, rerun with both bits high for code 3), and 2.508 mA at code 1 at ss_hot.
+  The swing row bounds the branch, since code 3 with VT 0.1 V then swings 282.9 mV a side at
+  ff_cold (``signoff sim signoff/snavel.toml swing --corner ss_cold,ff_cold,ss_hot --samples 0
+  -j 3``, extracted).
+
+Results
+~~~~~~~
+
+Each figure below is from ``signoff sim signoff/snavel.toml startup_settings --corner tt,ss_hot,
+ss_cold,ff_cold --samples 0 -j 3`` and ``signoff sim benches/crossings.toml startup_settings
+--corner ss_bcs,ff_wcs,ff_hot_low,ss_cold_high --samples 0 -j 3``, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest peak, mV (setting)
+     - Latest start, ns (setting)
+     - Largest envelope time constant, ns (setting)
+     - Smallest seed, mV
+     - PC below 10 %, ns
+     - Coupled nodes from bias, mV
+   * - tt
+     - 309.5 (code 1, VT 1.1 V)
+     - 16.2 (code 2, VT 1.1 V)
+     - 1.30 (code 2, VT 1.1 V)
+     - 3.60
+     - 10.15
+     - 4.41
+   * - ss_hot
+     - 237.8 (code 1, VT 1.1 V)
+     - 23.6 (code 2, VT 1.1 V)
+     - 2.18 (code 2, VT 1.1 V)
+     - 2.29
+     - 12.37
+     - 1.68
+   * - ss_cold
+     - 339.1
+     - 17.3
+     - 1.04
+     - 2.96
+     - 12.24
+     - 1.16
+   * - ff_cold
+     - 337.8
+     - 13.5
+     - 1.18
+     - 4.11
+     - 8.42
+     - 2.98
+   * - ss_bcs
+     - 317.4
+     - 14.3
+     - 1.29
+     - 3.24
+     - 8.42
+     - 4.53
+   * - ff_wcs
+     - 306.2
+     - 18.1
+     - 1.30
+     - 3.85
+     - 12.13
+     - 3.93
+   * - ff_hot_low
+     - 233.8
+     - 21.1
+     - 2.48 (code 1, VT 1.1 V)
+     - 2.37
+     - 8.94
+     - 5.73
+   * - ss_cold_high
+     - 347.1
+     - 16.2
+     - 1.05
+     - 4.71
+     - 11.63
+     - 2.36
+
+The ss_cold_high figures of the last four columns come from the post rerun on the same runs,
+since the first post fitted no fewer than four cycles and code 0 with VT 0.1 V, seeded with 9.6
+mV, had three below 40 mV.
+
+At ss_hot every setting grows from at least 2.29 mV at 12.37 ns and holds 200 mV by 23.6 ns,
+against 48.0 ns before. On the schematic (``signoff sim signoff/snavel.toml startup_settings
+--corner ss_hot,tt,ss_cold,ff_cold --schematic --samples 0 -j 3``) the latest start is 26.4 ns
+at ss_hot (code 2, VT 1.1 V), 17.0, 18.0 and 14.3 ns at tt, ss_cold and ff_cold, and the
+smallest peak 217.3 mV at ss_hot (code 1, VT 1.1 V).
+
+The coupled nodes' error is largest at VT 1.1 V and at the fast corners, where it reaches 5.7
+mV at ff_hot_low. The replica's trim centres it at ss_hot, where the budget applies. On the
+schematic the divider has no contact resistance in its ten rsil segments and sits 7 mV lower,
+so the error there is 6.0 mV at ss_hot and up to 18.5 mV at ff_cold. Neither moves VT or the
+coupled nodes in the measurement window by more than the bench allows.
+
+Open: the envelope time constant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget of 1.6 ns at every code with VT 1.1 V at ss_hot is missed at codes 1, 2 and 3. As
+drawn, the figure is 2.18 ns at code 2, with 2.01 ns at code 1 and 2.08 ns at code 3. Part of the rise over the older figures comes from the fit's timing. It now starts
+when PC falls at 12.4 ns, before the mirror has its full current. IREF alone charges the tail's
+and the buffer sinks' gates, about 5 pF to 0.6 V, which takes about 12 ns. In a scratch run with
+the PC chain but without the code-3 branch, the supply current at code 2 with VT 1.1 V was 4.00
+mA at 13 ns and 4.33 mA from 24 ns, and code 3 grew with 3.2 ns over the first cycle after PC
+and 2.6 ns from 20 ns. Even with the tail settled, the AC runs above leave code 2 at 1.85 ns.
+The attempts, each at ss_hot with VT 1.1 V on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code 1, ns
+     - Code 2, ns
+     - Code 3, ns
+     - Run
+   * - Before (late PC)
+     - 1.75
+     - 1.88
+     - 2.50
+     - scratch copies of the ``startup`` sweep above
+   * - Code-3 branch and the PC chain, as drawn
+     - 2.01
+     - 2.18
+     - 2.08
+     - ``signoff sim signoff/snavel.toml startup_settings --corner ss_hot --samples 0``
+   * - Bank's 6 kohm removed (late PC)
+     - 1.65
+     - 1.78
+     - 2.34
+     - scratch copies of the ``startup`` sweep, netlist edited
+   * - Bit-1 switch twice as wide (late PC)
+     - not run
+     - 1.80
+     - 2.39
+     - same
+   * - Pair of 250 and 300 um a device (late PC)
+     - 1.35 (300 um)
+     - 1.61 and 1.45
+     - 2.07 and 1.81
+     - same
+
+Code 2 cannot take more tail current, and its losses leave too little to remove, so the pair's
+gm for each mA is the lever that remains. A wider pair was not drawn. At 300 um it adds about
+0.15 pF a side, which moves every band down by 1.5 to 2.4 %, and AC runs of the closed loop
+show that the bank's fixed PMOS would have to shrink from 720 um to below 640 um a side to
+restore the bands. That PMOS carries the coil's share of the temperature compensation, and the
+TC at the ff_wcs crossing (39.2 ppm/C, falling with heat) has no room for a smaller share. A
+doubled bit-1 switch moves codes 0 and 1 down by 0.6 % through its off capacitance, and the
+bank's 6 kohm sets the amplitude of code 1, at which the TC rows are taken. A wider pair with
+a fixed PMOS that gives more capacitance drift for each um is the next step.

@@ -1,13 +1,13 @@
 # Snavel
 
 Snavel is a 2.5 GHz LC VCO for the core-clock PLL of an inference accelerator, in IHP SG13G2 with
-sg13_lv devices only. A cross-coupled NMOS pair at a 2.5 mA tail drives a tank whose capacitance is
-temperature compensated. The head-to-tail PMOS varactor is AC-coupled to the tank and biased from
-a divider that follows the PMOS's own drift with temperature, so it holds its capacitance at every
-VT, and a fixed PMOS held in strong inversion loses capacitance as the die heats, against a coil
-whose loss pulls the frequency down. Four overlapping sub-bands, selected by two bit pins, and a
-tuning voltage of 0.1 to 1.1 V cover 2.3 to 2.7 GHz, with the frequency falling as VT rises. A
-differential source follower drives the PLL's first divider.
+sg13_lv devices only. A cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives
+a tank whose capacitance is temperature compensated. The head-to-tail PMOS varactor is AC-coupled to
+the tank and biased from a divider that follows the PMOS's own drift with temperature, so it holds
+its capacitance at every VT, and a fixed PMOS held in strong inversion loses capacitance as the die
+heats, against a coil whose loss pulls the frequency down. Four overlapping sub-bands, selected by
+two bit pins, and a tuning voltage of 0.1 to 1.1 V cover 2.3 to 2.7 GHz, with the frequency falling
+as VT rises. A differential source follower drives the PLL's first divider.
 
 ```
              VDD
@@ -22,7 +22,7 @@ differential source follower drives the PLL's first divider.
         |     |      |
         |     S (tail node)
         |     |
-        |   tail <--- IREF         cascoded mirror, rppd/cap_cmim filter, 10:1
+        |   tail <--- IREF, B0 B1  cascoded mirror, rppd/cap_cmim filter, 10:1 (12:1 at code 3)
         |     |  \--- VB --------> buffer current sinks (3:1 each)
         +-- buffer --+--> OUTP OUTN --> divider input pair (testbench load)
 ```
@@ -54,8 +54,8 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 | Tuning monotonic, eight VT points (project's own row) | every step falls | 3.20 MHz smallest fall (3.06 MHz at ss_bcs) | ss_hot |
 | TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 17.5 ppm/C | tt |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 87.7 MHz | tt |
-| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | open at ss_hot (no figure, see below); 305.2 mV at tt, 230.0 mV at ff_hot_low | ss_hot |
-| Same, latest start (project's own row) | at most 50 ns | open at ss_hot; 36.1 ns at ff_hot_low | ss_hot |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 233.8 mV (237.8 mV at ss_hot) | ff_hot_low |
+| Same, latest start (project's own row) | at most 50 ns | 23.6 ns (21.1 ns at ff_hot_low) | ss_hot |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
 LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
@@ -63,18 +63,18 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | Cell | Area | Wiring capacitance | Row of the block alone | Worst |
 |---|---|---|---|---|
 | pair | 509 um2 | 103.5 fF | gm of each device at 1.25 mA, at least 15.7 mS | 17.1 mS at ss_hot |
-| tail | 2134 um2 | 293.7 fF | tail current, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
+| tail | 2681 um2 | 358.8 fF | tail current at code 2, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
 | bank | 6251 um2 | 364.5 fF | Q a side with both bits on, at least 40 at tt | 48.0 |
-| varactor | 32426 um2 | 1269.6 fF | smallest Q a side over VT, at least 40 | 825 at ss_hot |
+| varactor | 33603 um2 | 1296.4 fF | smallest Q a side over VT, at least 40 | 946 at ss_hot |
 
 The stretch TC of 15 ppm/C is met at tt and ff_cold (7.1 and 11.2 ppm/C) but not at ss_hot
 (20.9 ppm/C) or at the ff_wcs crossing (39.2 ppm/C). The stretch phase noise of -118 dBc/Hz is
 missed at every corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and
 no tracking bias gives 74.8 ppm/C at tt (59.6 and 79.5 ppm/C at ss_hot and ff_cold from `make tc-corners`). The own
-`startup_settings` bench gives no figure at ss_hot: code 3 with VT 1.1 V holds 200 mV only from
-48.0 ns (208.0 mV), and VT still moves 0.538 mV in the measurement window against the bench's
-0.5 mV, an open case. Every open item, with its reason, is in
-`signoff/pending`, and `make test` prints it.
+`startup_settings` rows and the tail and varactor cells were last run after the sharper
+precharge pulse and the tail's code-3 branch, with `signoff sim` at each corner and crossing, and
+the design note "Start-up away from the nominal setting" names those runs. Every open item, with
+its reason, is in `signoff/pending`, and `make test` prints it.
 
 The datasheet (`doc/datasheet.rst`, section "What the VCO needs from the PLL") gives what the rows
 do not judge and your PLL must allow for, all on the extracted core: at 1 MHz at most 7.2 nV/rtHz
@@ -134,7 +134,7 @@ and three temperatures. The datasheet's section on the model says how you load i
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
 samples of the start-up bench at ss_hot on the schematic at one setting (`MC_SETTING`, by default
-code 3 with VT 1.1 V, the latest start of the `startup_settings` bench), `make crossings` runs every bench that
+code 1 with VT 1.1 V, the smallest peak of the `startup_settings` bench), `make crossings` runs every bench that
 judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
 devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
 at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the DC pushing at tt and then the
