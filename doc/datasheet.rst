@@ -2,7 +2,8 @@ Snavel datasheet
 ================
 
 Snavel is a 2.5 GHz LC VCO in IHP SG13G2 for the core-clock PLL of an inference accelerator. A
-cross-coupled NMOS pair at a 2.5 mA tail drives a tank of two 1 nH coil halves, a head-to-tail
+cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives a tank of two 1 nH
+coil halves, a head-to-tail
 PMOS varactor and a band bank with two switched bits. The varactor's tank-side terminals are
 AC-coupled and biased from a divider whose output follows the PMOS's own drift with temperature,
 so the varactor holds its capacitance at every VT. The bank's fixed part loses capacitance as the
@@ -46,7 +47,22 @@ Biasing
 You supply VDD at 1.2 V, within 1.08 to 1.32 V, and a reference current of 250 uA into IREF. The
 pin sits at about 0.78 V at tt (3.13 kohm at 250 uA, from the model card of ``make model``). The
 tail's cascoded mirror multiplies IREF by 10 to set the pair's 2.5 mA, and the buffer's two sinks
-take 0.75 mA each from the same diode. IREF therefore sets the amplitude, and through the
+take 0.75 mA each from the same diode. At code 3 both bits switch 8 more mirror units into the
+tail, because that band has the coil's smallest parallel resistance and would otherwise start
+last and settle lowest.
+
+.. list-table:: Tail current from 250 uA at IREF, its drain 0.6 V under the supply (``tail_iout``, SB)
+   :header-rows: 1
+
+   * - Code
+     - Tail current, mA
+     - Reason
+   * - 0, 1, 2
+     - 2.508 to 2.532
+     - the nominal tail
+   * - 3
+     - 2.970 to 3.005
+     - start-up and amplitude in the lowest band, bounded by the swing row IREF therefore sets the amplitude, and through the
 amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
 parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
 the TC, and `Reference current drift`_ gives the range of drift that keeps the TC row.
@@ -369,8 +385,18 @@ in its value tables, because the buffer has no layout.
        ``doc/iref_tc.txt``
      - extracted
    * - ST
-     - the ``startup_settings`` bench's log of each setting, from run S at tt, ss_hot, ss_cold and
-       ff_cold, from run SC at ss_bcs, ff_wcs and ff_hot_low, and from run X at ss_cold_high
+     - ``signoff sim signoff/snavel.toml startup_settings --corner tt,ss_hot,ss_cold,ff_cold
+       --samples 0 -j 3`` and ``signoff sim benches/crossings.toml startup_settings --corner
+       ss_bcs,ff_wcs,ff_hot_low,ss_cold_high --samples 0 -j 3``, with the log of each setting
+     - extracted
+   * - STS
+     - ``signoff sim signoff/snavel.toml startup_settings --corner ss_hot,tt,ss_cold,ff_cold
+       --schematic --samples 0 -j 3``
+     - schematic
+   * - SS
+     - ``signoff sim signoff/snavel.toml BENCH --corner CORNER --samples 0 -j 3`` for the
+       ``startup``, ``pn``, ``tailtau`` and ``swing`` benches, after the tail's code-3 branch and
+       the varactor's PC chain
      - extracted
 
 Electrical characteristics
@@ -490,11 +516,11 @@ cell is a corner at which the row is not judged.
      - M
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
-     - 2.97
-     - 3.63
-     - 2.82
-     - 2.78
-     - S
+     - 3.06
+     - 3.78
+     - 2.95
+     - 2.86
+     - SS
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
      - 74.8
@@ -540,33 +566,32 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
        at VT 0.1 and 1.1 V, mV (``startup_settings``)
      - at least 200
-     - 305.2
-     - no figure, open
-     - 322.0
-     - 336.6
+     - 309.5
+     - 237.8
+     - 339.1
+     - 337.8
      - ST
    * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
        (``startup_settings_time``)
      - at most 50
-     - 26.1
-     - no figure, open
-     - 29.4
-     - 20.9
+     - 16.2
+     - 23.6
+     - 17.3
+     - 13.5
      - ST
 
-Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 22.0, 32.6, 25.1 and
-18.3 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT, code 3 with
-VT 1.1 V starts last at every corner and crossing, and it also gives the smallest peak everywhere
-except at ff_cold and ss_bcs, where code 1 with VT 1.1 V does (ST).
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8, 20.4, 16.5 and
+12.7 ns at tt, ss_hot, ss_cold and ff_cold (SS). Over every code at both ends of VT, code 1 with
+VT 1.1 V gives the smallest peak at every corner and crossing, and code 1 or code 2 with VT 1.1 V
+starts last (ST). On the schematic the latest start is 26.4 ns at ss_hot (code 2, VT 1.1 V) and
+the smallest peak 217.3 mV there (code 1, VT 1.1 V), with 14.3 to 18.0 ns at tt, ss_cold and
+ff_cold (STS).
 
-At ss_hot the ``startup_settings`` bench gives no figure, so both of its rows are open items
-(``signoff/pending``). Code 3 with VT 1.1 V holds 200 mV from 48.00 ns, with a smallest peak of
-208.0 mV from 50 ns, but VT still moves 0.538 mV in the 50 to 70 ns window, and the bench trusts
-no reading in which VT moves more than 0.5 mV. The supply step pulls VT down, and as it recovers
-the late oscillation pulls it again inside the window. Lowering the common node's resistor from
-about 400 to about 130 ohm took this from 0.586 to 0.538 mV, which is not enough. Every other
-setting holds 200 mV by 39.1 ns at the latest. The design note "Start-up away from the nominal
-setting" (``doc/notes/startup_settings.rst``) gives the runs behind this.
+The precharge pulse PC falls below 10 % of VDD at 12.37 ns at ss_hot and by 8.4 to 12.2 ns at
+the other corners and crossings. Its sharp edge leaves the tank at least 2.29 mV apart at every
+setting at ss_hot, and the varactor's coupled nodes within 1.7 mV of their bias (ST). The design
+note "Start-up away from the nominal setting" (``doc/notes/startup_settings.rst``) gives these
+runs and the budget that is still open, the envelope time constant at VT 1.1 V.
 
 .. list-table:: Start-up at every setting at ss_hot (ST)
    :header-rows: 1
@@ -577,36 +602,36 @@ setting" (``doc/notes/startup_settings.rst``) gives the runs behind this.
      - Holds 200 mV from, ns
    * - 0
      - 0.1
-     - 335.79
-     - 26.776
+     - 337.06
+     - 17.210
    * - 0
      - 1.1
-     - 275.82
-     - 31.995
+     - 276.86
+     - 19.731
    * - 1
      - 0.1
-     - 285.05
-     - 29.813
+     - 285.90
+     - 19.076
    * - 1
      - 1.1
-     - 237.03
-     - 37.533
+     - 237.82
+     - 23.101
    * - 2
      - 0.1
-     - 289.05
-     - 31.052
+     - 289.86
+     - 19.885
    * - 2
      - 1.1
-     - 241.35
-     - 39.065
+     - 242.13
+     - 23.640
    * - 3
      - 0.1
-     - 251.69
-     - 35.707
+     - 308.56
+     - 19.398
    * - 3
      - 1.1
-     - 208.0, no figure (VT moves 0.538 mV in the window)
-     - 48.00, no figure
+     - 264.43
+     - 22.731
 
 The rows of ``signoff/crossings.toml`` at its three crossings (SC). ``make crossings`` gives the
 same figures (X), except the TC at ff_hot_low (see below).
@@ -627,14 +652,14 @@ same figures (X), except the TC at ff_hot_low (see below).
    * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
        (``crossing_startup_settings``, ST)
      - at least 200
-     - 316.2
-     - 292.1
-     - 230.0
+     - 317.4
+     - 306.2
+     - 233.8
    * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
      - at most 50
-     - 23.1
-     - 29.2
-     - 36.1
+     - 14.3
+     - 18.1
+     - 21.1
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
      - 9.1 (code 2, VT 0.446 V)
@@ -685,7 +710,7 @@ the extracted cell at tt, ss_hot and ff_cold (SB). Only the worst figure of each
      - at least 15.7 mS
      - 17.1 mS at ss_hot
    * - tail
-     - tail current from 250 uA (``tail_current``)
+     - tail current from 250 uA at code 2 (``tail_current``)
      - 2.425 to 2.575 mA
      - 2.508 to 2.532 mA over the three corners
    * - bank
@@ -695,7 +720,7 @@ the extracted cell at tt, ss_hot and ff_cold (SB). Only the worst figure of each
    * - varactor
      - smallest Q a side at 2.5 GHz over VT (``varactor_q``)
      - at least 40
-     - 825 at ss_hot
+     - 946 at ss_hot
 
 Temperature
 -----------
@@ -1112,7 +1137,7 @@ ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only
 ss_cold_high (20.9 ppm/C), and the stretch phase noise at all four.
 
 Start-up over every code at VT 0.1 and 1.1 V (ST) holds at all four crossings, with smallest
-peaks of 316.2, 292.1, 230.0 and 334.9 mV and latest starts of 23.1, 29.2, 36.1 and 25.4 ns at
+peaks of 317.4, 306.2, 233.8 and 347.1 mV and latest starts of 14.3, 18.1, 21.1 and 16.2 ns at
 ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 .. list-table:: Crossings (X)
