@@ -478,10 +478,10 @@ def draw_tail(d):
     # MIM bottom plate to the right tap column
     d.stack(edge - 0.5, yr - 0.5, edge + 0.1, yr + 0.5, "Metal1", "Metal5")
 
-    # code-3 branch left of the rows: XSX1, XSX0, XMTX and XMCX stacked in series, bottom up
+    # code-3 branch left of the rows: XSX1, XSX0 and XMTX stacked in series, bottom up
     # Each row's drain bar lies on the next row's source bar, joined by a Via1 row.
     xb = -edge - 8.0
-    stack = [("XSX1", 5.0, 0.13, 16), ("XSX0", 5.0, 0.13, 16), ("XMTX", 8.0, 0.96, 8), ("XMCX", 10.0, 0.3, 4)]
+    stack = [("XSX1", 5.0, 0.13, 16), ("XSX0", 5.0, 0.13, 16), ("XMTX", 8.0, 0.96, 8)]
     branch, y = {}, -1.0
     for name, wf, length, nf in stack:
         width = nf * (length + 0.38) + 0.30
@@ -495,41 +495,37 @@ def draw_tail(d):
 
     # gates out to pads in the gap beside the rows' tap column
     pad = (-edge - 2.05, -edge - 1.45)
-    def gate_pad(name, y1, y2):
+
+    def gate_pad(name, y2):
         g = branch[name]["g"]
         d.rect("Metal1", g[2] - 0.1, g[1], pad[1], g[3])
         d.rect("Metal1", pad[0], g[1], pad[1], y2)
-        return y1, y2
+
     for name, net in (("XSX1", "B1"), ("XSX0", "B0")):
         g = branch[name]["g"]
-        gate_pad(name, g[1], g[1] + 0.5)
+        gate_pad(name, g[1] + 0.5)
         d.stack(pad[0], g[1], pad[1], g[1] + 0.5, "Metal1", "Metal2")
         d.label(net, "Metal2", pad[0], g[1], pad[1], g[1] + 0.5)
 
     # XMTX gate to the mirror's G bus in Metal4
     gbus = rows["A"]["G"]
-    gate_pad("XMTX", gbus[1], gbus[3])
+    gate_pad("XMTX", gbus[3])
     d.stack(pad[0], gbus[1], pad[1], gbus[3], "Metal1", "Metal4")
     d.stack(gbus[0], gbus[1], gbus[0] + 0.6, gbus[3], "Metal2", "Metal4")
     d.rect("Metal4", pad[0], gbus[1], gbus[0] + 0.6, gbus[3])
 
-    # XMCX gate to IREF in Metal5, over the cascodes to XRL's Metal3 riser
-    yi = (ctop - 0.13, ctop + 0.27)
-    gate_pad("XMCX", *yi)
-    d.stack(pad[0], yi[0], pad[1], yi[1], "Metal1", "Metal5")
-    d.stack(11.6, yi[0], 12.4, yi[1], "Metal3", "Metal5")
-    d.rect("Metal5", pad[0], yi[0], 12.4, yi[1])
-
-    # XMCX drain to the S strap in Metal3
-    drn = branch["XMCX"]["d"]
-    d.stack(drn[0], drn[1], drn[2], drn[3], "Metal2", "Metal3")
-    d.rect("Metal3", drn[0], drn[1], drn[2], ytop)
-    d.rect("Metal3", drn[0], dtop + 0.9, casc[0]["d"][0], ytop)
+    # XMTX drain to the T bus of row A in Metal3, down over the row from its drain bar
+    tbus = rows["A"]["T"]
+    drn = branch["XMTX"]["d"]
+    d.stack(drn[0], drn[1], drn[0] + 1.0, drn[3], "Metal2", "Metal3")
+    d.rect("Metal3", drn[0], tbus[1], drn[0] + 1.0, drn[3])
+    d.rect("Metal3", drn[0], tbus[1], tbus[0] + 0.6, tbus[3])
+    d.stack(tbus[0], tbus[1], tbus[0] + 0.6, tbus[3], "Metal2", "Metal3")
 
     # XSX1 source to the VSS strap, and a tap column on the branch's far side
     tap_x = xb - 5.6 - 0.8
     d.rect("Metal1", tap_x, -2.4, -edge, branch["XSX1"]["s"][3])
-    ptap(d, tap_x, -2.4, tap_x + 0.4, branch["XMCX"]["d"][3], contacts=(tap_x, -2.0, tap_x + 0.4, branch["XMCX"]["d"][3]))
+    ptap(d, tap_x, -2.4, tap_x + 0.4, drn[3], contacts=(tap_x, -2.0, tap_x + 0.4, drn[3]))
 
 
 # ---- bank (drawn by draw_bank) ----
