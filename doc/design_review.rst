@@ -17,7 +17,8 @@ block concerned where no bench covers them. Rows F22 onwards were found on the e
 and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
 benches. Rows DR25 to DR32 come from a review of the extracted core at settings and conditions
 that the configurations did not cover, and their figures are from extracted runs unless they
-name the schematic. The failing cases of DR27 to DR29 and DR32 quote the review's runs on the
+name the schematic. Row DR38 comes from a start-up timeline of the extracted core at its weakest
+setting. The failing cases of DR27 to DR29 and DR32 quote the review's runs on the
 circuit as it then stood, and the fixes give the figures of the circuit as drawn now. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
@@ -409,15 +410,11 @@ since been drawn; the datasheet gives the extracted figures.
        VT 0.1 and 1.1 V. The own rows ``startup_settings`` (smallest buffer peak, at least
        200 mV) and ``startup_settings_time`` (latest start, at most 50 ns) judge it at every
        corner, as ``crossing_startup_settings`` and ``crossing_startup_settings_time`` do at the
-       crossings, and ``make mc`` runs at the bench's worst setting at ss_hot (code 3, VT 1.1 V).
-       After the fix of DR25 the upper bands' damping and the tank's were eased so that code 1
-       holds 237.0 mV at ss_hot and 230.0 mV at ff_hot_low. Open at ss_hot: code 3 with VT 1.1 V
-       holds 200 mV from 48.0 ns with 208.0 mV, but VT still moves 0.538 mV in the window, over
-       the bench's 0.5 mV, so the bench gives no figure (design notes "Start-up away from the
-       nominal setting" and "Tuning fold at the bottom of VT").
-     - ``startup_settings`` at every corner and crossing, ``make mc`` at its worst setting;
-       pending: ``snavel:spec:startup_settings``, ``snavel:spec:startup_settings_time``,
-       ``mc_setting``
+       crossings, and ``make mc`` runs at the bench's weakest setting at ss_hot (code 1, VT 1.1
+       V). After the fix of DR25 the upper bands' damping and the tank's were eased, and after
+       DR38 every setting holds at least 237.6 mV and starts by 23.6 ns at ss_hot (design notes
+       "Start-up away from the nominal setting" and "Tuning fold at the bottom of VT").
+     - ``startup_settings`` at every corner and crossing, ``make mc`` at its weakest setting
    * - DR27
      - Supply pushing above the coupled nodes' bias corner is far larger than the DC figure. The
        coupled nodes follow the tank (at VDD) through the coupling capacitors above about 55 kHz,
@@ -489,3 +486,17 @@ since been drawn; the datasheet gives the extracted figures.
        ff_hot_low and ff_cold at 1.08 V.
      - ``overlap_pump_mhz`` of the ``tuning`` bench at every corner and crossing, ``make
        tuning-gain`` and its record ``doc/tuning_gain.txt``
+   * - DR38
+     - Start-up at the weakest setting loses its seed to the precharge. At ss_hot, code 3 with VT
+       1.1 V, PC fell slowly to 10 % of VDD at 18.1 ns, the tank sat under 0.1 mV until 24 ns and
+       then grew with a 2.5 ns envelope time constant, holding 200 mV only from 48 ns.
+     - S
+     - PC passes through three inverters and falls in 0.23 ns at 12.4 ns at ss_hot, so its kick
+       leaves at least 2.3 mV on the tank, and at code 3 both bits add 8 units to the tail.
+       Every setting holds 200 mV by 23.6 ns with at least 237.6 mV at ss_hot. Open: the
+       envelope time constant at VT 1.1 V is 2.0 to 2.2 ns at codes 1 to 3 against 1.6 ns, since
+       the pair's gm for each mA is the lever left and a wider pair would take capacitance from
+       the bank's fixed PMOS, which carries the TC (design note "Start-up away from the nominal
+       setting").
+     - ``tau_env_max_ns``, ``seed_min_mv``, ``pc_off_max_ns`` and ``precharge_error_max_mv`` of
+       ``startup_settings`` at every corner and crossing, ``make mc`` at its weakest setting

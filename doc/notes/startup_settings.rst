@@ -162,13 +162,12 @@ the supply step and the precharge, recovers with a time constant of about 4 ns, 
 again by about 0.6 mV while the late oscillation builds, inside the window. Easing the tank's
 damping further did not bring it under 0.5 mV (0.566 mV at 7.9 kohm, 0.517 mV with the resistor
 taken away, and 0.538 mV with the common node fed through 130 instead of 400 ohm), so this
-setting needs a faster start. It stays open in ``signoff/pending``
-(``snavel:spec:startup_settings`` and ``snavel:spec:startup_settings_time``).
+setting needs a faster start, which the next section gives.
 
-``make mc`` now runs at code 3 with VT 1.1 V. On the schematic none of its 200 samples gives a
-value (``doc/mc_ss_hot.txt``): the buffer's smallest peak from 50 ns is 52 to 144 mV and VT moves
-by 0.53 to 0.69 mV in the window. The schematic runs lower than the extracted core (2.353 against
-2.394 GHz at the nominal setting at ss_hot) and starts later. This is open as ``mc_setting``.
+``make mc`` then ran at code 3 with VT 1.1 V, and on the schematic none of its 200 samples gave a
+value: the buffer's smallest peak from 50 ns was 52 to 144 mV and VT moved by 0.53 to 0.69 mV in
+the window. The schematic runs lower than the extracted core (2.353 against 2.394 GHz at the
+nominal setting at ss_hot) and starts later.
 
 Start-up within the PLL's budgets
 ---------------------------------
@@ -211,20 +210,28 @@ The chosen levers leave the nominal setting's 2.5 mA tail and the setting of the
 - The replica's bottom leg is 5 % longer (21 um). The switches' channel charge, which a sharp
   edge shares out between both sides, pulls the coupled nodes down by about 2 mV as PC falls,
   so they now sit 0.2 to 2.6 mV over the bias before it at ss_hot.
-- At code 3 both bits switch a branch of 8 mirror units, with 4 cascode units, into the tail
-  through two 80 um NMOS switches in the branch's source. The tail then carries 2.970 to 3.005
-  mA at code 3 and 2.508 to 2.532 mA at code 2 (the ``tail_iout`` deck at tt, ss_hot and
-  ff_cold, extracted, rerun with both bits high for code 3), and 2.508 mA at code 1 at ss_hot.
-  The swing row bounds the branch, since code 3 with VT 0.1 V then swings 282.9 mV a side at
-  ff_cold (``signoff sim signoff/snavel.toml swing --corner ss_cold,ff_cold,ss_hot --samples 0
-  -j 3``, extracted).
+- At code 3 both bits switch a branch of 8 mirror units into the tail through two 80 um NMOS
+  switches in the branch's source. The units share the tail's cascode (see below). The tail
+  then carries 2.950 to 2.986 mA at code 3 and 2.508 to 2.532 mA at code 2 (the ``tail_iout``
+  deck at tt, ss_hot and ff_cold, extracted, rerun with both bits high for code 3). The swing
+  row bounds the branch, since code 3 with VT 0.1 V then swings 280.4 mV a side at ff_cold
+  (``signoff sim signoff/snavel.toml swing --corner ff_cold --samples 0``, extracted).
+
+The branch first had a cascode of its own, 4 units on S. That put about 20 fF more on the tail
+node (the cascode's drain and the wiring to it), and the TC at ff_wcs, taken at code 1 where the
+branch is off, went from 39.2 to 40.7 ppm/C over the row's 40 (``signoff sim
+benches/crossings.toml tc --corner ff_wcs --at vdd=1.2 --samples 0``, extracted). Scratch copies
+of the project separated the causes: the new varactor alone gave 39.5 ppm/C, the new tail alone
+40.4 ppm/C, and the old core with 25 fF more on S 40.5 ppm/C. With the units on the cascode's
+source T, S has the wiring it had before, and the TC at ff_wcs is 39.7 ppm/C.
 
 Results
 ~~~~~~~
 
-Each figure below is from ``signoff sim signoff/snavel.toml startup_settings --corner tt,ss_hot,
-ss_cold,ff_cold --samples 0 -j 3`` and ``signoff sim benches/crossings.toml startup_settings
---corner ss_bcs,ff_wcs,ff_hot_low,ss_cold_high --samples 0 -j 3``, extracted.
+Each figure below is from ``signoff sim signoff/snavel.toml startup_settings --corner CORNERS
+--samples 0 -j 3`` (``--corner ss_hot`` alone, and ``tt,ss_cold,ff_cold``) and ``signoff sim
+benches/crossings.toml startup_settings --corner ss_bcs,ff_wcs,ff_hot_low,ss_cold_high --samples
+0 -j 3``, extracted.
 
 .. list-table::
    :header-rows: 1
@@ -237,65 +244,61 @@ ss_cold,ff_cold --samples 0 -j 3`` and ``signoff sim benches/crossings.toml star
      - PC below 10 %, ns
      - Coupled nodes from bias, mV
    * - tt
-     - 309.5 (code 1, VT 1.1 V)
-     - 16.2 (code 2, VT 1.1 V)
+     - 309.1 (code 1, VT 1.1 V)
+     - 16.2 (code 1, VT 1.1 V)
      - 1.30 (code 2, VT 1.1 V)
      - 3.60
      - 10.15
-     - 4.41
+     - 4.43
    * - ss_hot
-     - 237.8 (code 1, VT 1.1 V)
+     - 237.6 (code 1, VT 1.1 V)
      - 23.6 (code 2, VT 1.1 V)
-     - 2.18 (code 2, VT 1.1 V)
+     - 2.17 (code 2, VT 1.1 V)
      - 2.29
      - 12.37
-     - 1.68
+     - 1.69
    * - ss_cold
-     - 339.1
-     - 17.3
-     - 1.04
+     - 338.8 (code 1, VT 1.1 V)
+     - 17.3 (code 2, VT 1.1 V)
+     - 1.04 (code 2, VT 1.1 V)
      - 2.96
      - 12.24
-     - 1.16
+     - 1.17
    * - ff_cold
-     - 337.8
-     - 13.5
-     - 1.18
+     - 337.3 (code 1, VT 1.1 V)
+     - 13.5 (code 1, VT 1.1 V)
+     - 1.18 (code 1, VT 1.1 V)
      - 4.11
      - 8.42
-     - 2.98
+     - 3.05
    * - ss_bcs
-     - 317.4
-     - 14.3
-     - 1.29
-     - 3.24
+     - 317.0 (code 1, VT 1.1 V)
+     - 14.3 (code 1, VT 1.1 V)
+     - 1.29 (code 1, VT 1.1 V)
+     - 3.25
      - 8.42
-     - 4.53
+     - 4.54
    * - ff_wcs
-     - 306.2
-     - 18.1
-     - 1.30
+     - 305.9 (code 1, VT 1.1 V)
+     - 18.1 (code 2, VT 1.1 V)
+     - 1.30 (code 2, VT 1.1 V)
      - 3.85
      - 12.13
-     - 3.93
+     - 3.97
    * - ff_hot_low
-     - 233.8
-     - 21.1
-     - 2.48 (code 1, VT 1.1 V)
+     - 233.7 (code 1, VT 1.1 V)
+     - 21.1 (code 1, VT 1.1 V)
+     - 2.49 (code 1, VT 1.1 V)
      - 2.37
      - 8.94
-     - 5.73
+     - 5.74
    * - ss_cold_high
-     - 347.1
-     - 16.2
-     - 1.05
+     - 346.6 (code 1, VT 1.1 V)
+     - 16.2 (code 2, VT 1.1 V)
+     - 1.05 (code 2, VT 1.1 V)
      - 4.71
      - 11.63
-     - 2.36
-
-The ss_cold_high figures of the last four columns come from the post rerun on the same runs,
-since the first post fitted no fewer than four cycles and code 0 with VT 0.1 V, seeded with 9.6
-mV, had three below 40 mV.
+     - 2.39
 
 At ss_hot every setting grows from at least 2.29 mV at 12.37 ns and holds 200 mV by 23.6 ns,
 against 48.0 ns before. On the schematic (``signoff sim signoff/snavel.toml startup_settings
@@ -313,12 +316,13 @@ Open: the envelope time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The budget of 1.6 ns at every code with VT 1.1 V at ss_hot is missed at codes 1, 2 and 3. As
-drawn, the figure is 2.18 ns at code 2, with 2.01 ns at code 1 and 2.08 ns at code 3. Part of the rise over the older figures comes from the fit's timing. It now starts
-when PC falls at 12.4 ns, before the mirror has its full current. IREF alone charges the tail's
-and the buffer sinks' gates, about 5 pF to 0.6 V, which takes about 12 ns. In a scratch run with
-the PC chain but without the code-3 branch, the supply current at code 2 with VT 1.1 V was 4.00
-mA at 13 ns and 4.33 mA from 24 ns, and code 3 grew with 3.2 ns over the first cycle after PC
-and 2.6 ns from 20 ns. Even with the tail settled, the AC runs above leave code 2 at 1.85 ns.
+drawn, the figure is 2.17 ns at code 2, with 2.01 ns at code 1 and 2.09 ns at code 3. Part of
+the rise over the older figures comes from the fit's timing. It now starts when PC falls at
+12.4 ns, before the mirror has its full current. IREF alone charges the tail's and the buffer
+sinks' gates, about 5 pF to 0.6 V, which takes about 12 ns. In a scratch run with the PC chain
+but without the code-3 branch, the supply current at code 2 with VT 1.1 V was 4.00 mA at 13 ns
+and 4.33 mA from 24 ns, and code 3 grew with 3.2 ns over the first cycle after PC and 2.6 ns
+from 20 ns. Even with the tail settled, the AC runs above leave code 2 at 1.85 ns.
 The attempts, each at ss_hot with VT 1.1 V on the extracted core:
 
 .. list-table::
@@ -336,8 +340,8 @@ The attempts, each at ss_hot with VT 1.1 V on the extracted core:
      - scratch copies of the ``startup`` sweep above
    * - Code-3 branch and the PC chain, as drawn
      - 2.01
-     - 2.18
-     - 2.08
+     - 2.17
+     - 2.09
      - ``signoff sim signoff/snavel.toml startup_settings --corner ss_hot --samples 0``
    * - Bank's 6 kohm removed (late PC)
      - 1.65
