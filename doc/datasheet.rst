@@ -61,7 +61,7 @@ last and settle lowest.
      - 2.508 to 2.532
      - the nominal tail
    * - 3
-     - 2.970 to 3.005
+     - 2.950 to 2.986
      - start-up and amplitude in the lowest band, bounded by the swing row IREF therefore sets the amplitude, and through the
 amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
 parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
@@ -566,10 +566,10 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
        at VT 0.1 and 1.1 V, mV (``startup_settings``)
      - at least 200
-     - 309.5
-     - 237.8
-     - 339.1
-     - 337.8
+     - 309.1
+     - 237.6
+     - 338.8
+     - 337.3
      - ST
    * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
        (``startup_settings_time``)
@@ -584,7 +584,7 @@ Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8
 12.7 ns at tt, ss_hot, ss_cold and ff_cold (SS). Over every code at both ends of VT, code 1 with
 VT 1.1 V gives the smallest peak at every corner and crossing, and code 1 or code 2 with VT 1.1 V
 starts last (ST). On the schematic the latest start is 26.4 ns at ss_hot (code 2, VT 1.1 V) and
-the smallest peak 217.3 mV there (code 1, VT 1.1 V), with 14.3 to 18.0 ns at tt, ss_cold and
+the smallest peak 217.1 mV there (code 1, VT 1.1 V), with 14.3 to 18.0 ns at tt, ss_cold and
 ff_cold (STS).
 
 The precharge pulse PC falls below 10 % of VDD at 12.37 ns at ss_hot and by 8.4 to 12.2 ns at
@@ -602,35 +602,35 @@ runs and the budget that is still open, the envelope time constant at VT 1.1 V.
      - Holds 200 mV from, ns
    * - 0
      - 0.1
-     - 337.06
+     - 336.21
      - 17.210
    * - 0
      - 1.1
-     - 276.86
+     - 276.43
      - 19.731
    * - 1
      - 0.1
-     - 285.90
+     - 285.40
      - 19.076
    * - 1
      - 1.1
-     - 237.82
+     - 237.55
      - 23.101
    * - 2
      - 0.1
-     - 289.86
+     - 289.47
      - 19.885
    * - 2
      - 1.1
-     - 242.13
+     - 241.90
      - 23.640
    * - 3
      - 0.1
-     - 308.56
-     - 19.398
+     - 305.68
+     - 19.831
    * - 3
      - 1.1
-     - 264.43
+     - 261.86
      - 22.731
 
 The rows of ``signoff/crossings.toml`` at its three crossings (SC). ``make crossings`` gives the
@@ -652,9 +652,9 @@ same figures (X), except the TC at ff_hot_low (see below).
    * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
        (``crossing_startup_settings``, ST)
      - at least 200
-     - 317.4
-     - 306.2
-     - 233.8
+     - 317.0
+     - 305.9
+     - 233.7
    * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
      - at most 50
      - 14.3
@@ -1137,7 +1137,7 @@ ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only
 ss_cold_high (20.9 ppm/C), and the stretch phase noise at all four.
 
 Start-up over every code at VT 0.1 and 1.1 V (ST) holds at all four crossings, with smallest
-peaks of 317.4, 306.2, 233.8 and 347.1 mV and latest starts of 14.3, 18.1, 21.1 and 16.2 ns at
+peaks of 317.0, 305.9, 233.7 and 346.6 mV and latest starts of 14.3, 18.1, 21.1 and 16.2 ns at
 ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 .. list-table:: Crossings (X)

@@ -304,12 +304,12 @@ At ss_hot every setting grows from at least 2.29 mV at 12.37 ns and holds 200 mV
 against 48.0 ns before. On the schematic (``signoff sim signoff/snavel.toml startup_settings
 --corner ss_hot,tt,ss_cold,ff_cold --schematic --samples 0 -j 3``) the latest start is 26.4 ns
 at ss_hot (code 2, VT 1.1 V), 17.0, 18.0 and 14.3 ns at tt, ss_cold and ff_cold, and the
-smallest peak 217.3 mV at ss_hot (code 1, VT 1.1 V).
+smallest peak 217.1 mV at ss_hot (code 1, VT 1.1 V).
 
 The coupled nodes' error is largest at VT 1.1 V and at the fast corners, where it reaches 5.7
 mV at ff_hot_low. The replica's trim centres it at ss_hot, where the budget applies. On the
 schematic the divider has no contact resistance in its ten rsil segments and sits 7 mV lower,
-so the error there is 6.0 mV at ss_hot and up to 18.5 mV at ff_cold. Neither moves VT or the
+so the error there is 5.9 mV at ss_hot and up to 18.6 mV at ff_cold. Neither moves VT or the
 coupled nodes in the measurement window by more than the bench allows.
 
 Open: the envelope time constant

@@ -54,7 +54,7 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 | Tuning monotonic, eight VT points (project's own row) | every step falls | 3.20 MHz smallest fall (3.06 MHz at ss_bcs) | ss_hot |
 | TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 17.5 ppm/C | tt |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 87.7 MHz | tt |
-| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 233.8 mV (237.8 mV at ss_hot) | ff_hot_low |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 233.7 mV (237.6 mV at ss_hot) | ff_hot_low |
 | Same, latest start (project's own row) | at most 50 ns | 23.6 ns (21.1 ns at ff_hot_low) | ss_hot |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
@@ -63,7 +63,7 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | Cell | Area | Wiring capacitance | Row of the block alone | Worst |
 |---|---|---|---|---|
 | pair | 509 um2 | 103.5 fF | gm of each device at 1.25 mA, at least 15.7 mS | 17.1 mS at ss_hot |
-| tail | 2681 um2 | 358.8 fF | tail current at code 2, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
+| tail | 2681 um2 | 346.3 fF | tail current at code 2, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
 | bank | 6251 um2 | 364.5 fF | Q a side with both bits on, at least 40 at tt | 48.0 |
 | varactor | 33603 um2 | 1296.4 fF | smallest Q a side over VT, at least 40 | 946 at ss_hot |
 
