@@ -516,10 +516,10 @@ cell is a corner at which the row is not judged.
      - M
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
-     - 3.06
-     - 3.78
-     - 2.95
-     - 2.86
+     - 3.00
+     - 3.67
+     - 2.87
+     - 2.81
      - SS
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
@@ -580,7 +580,7 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
      - 13.5
      - ST
 
-Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8, 20.4, 16.5 and
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8, 20.4, 16.1 and
 12.7 ns at tt, ss_hot, ss_cold and ff_cold (SS). Over every code at both ends of VT, code 1 with
 VT 1.1 V gives the smallest peak at every corner and crossing, and code 1 or code 2 with VT 1.1 V
 starts last (ST). On the schematic the latest start is 26.4 ns at ss_hot (code 2, VT 1.1 V) and
