@@ -2,15 +2,14 @@ Snavel datasheet
 ================
 
 Snavel is a 2.5 GHz LC VCO in IHP SG13G2 for the core-clock PLL of an inference accelerator. A
-cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives a tank of two 1 nH
-coil halves, a head-to-tail
-PMOS varactor and a band bank with two switched bits. The varactor's tank-side terminals are
-AC-coupled and biased from a divider whose output follows the PMOS's own drift with temperature,
-so the varactor holds its capacitance at every VT. The bank's fixed part loses capacitance as the
-die heats, by the amount the coil's loss pulls the frequency down. The frequency therefore holds
-within the specification's 40 ppm/C from 0 to 105 C without trimming, and your PLL can stay in one
-band as the die heats. Every MOS is sg13_lv. A differential source follower drives the PLL's first
-divider.
+cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives a tank of two 1 nH coil
+halves, a head-to-tail PMOS varactor and a band bank with two switched bits. The varactor's tank-
+side terminals are AC-coupled and biased from a divider whose output follows the PMOS's own drift
+with temperature, so the varactor holds its capacitance at every VT. The bank's fixed part loses
+capacitance as the die heats, by the amount the coil's loss pulls the frequency down. The frequency
+therefore holds within the specification's 40 ppm/C from 0 to 105 C without trimming, and your PLL
+can stay in one band as the die heats. Every MOS is sg13_lv. A differential source follower drives
+the PLL's first divider.
 
 You get the pair, varactor, bank and tail as drawn cells, and the coil and the buffer as
 schematics. A Verilog-A model of the whole VCO, fitted from the extracted core, is there for your
@@ -47,9 +46,13 @@ Biasing
 You supply VDD at 1.2 V, within 1.08 to 1.32 V, and a reference current of 250 uA into IREF. The
 pin sits at about 0.78 V at tt (3.13 kohm at 250 uA, from the model card of ``make model``). The
 tail's cascoded mirror multiplies IREF by 10 to set the pair's 2.5 mA, and the buffer's two sinks
-take 0.75 mA each from the same diode. At code 3 both bits switch 8 more mirror units into the
-tail, because that band has the coil's smallest parallel resistance and would otherwise start
-last and settle lowest.
+take 0.75 mA each from the same diode. IREF therefore sets the amplitude, and through the
+amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
+parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
+the TC, and `Reference current drift`_ gives the range of drift that keeps the TC row.
+
+At code 3 both bits switch 8 more mirror units into the tail, because that band has the coil's
+smallest parallel resistance and would otherwise start last and settle lowest.
 
 .. list-table:: Tail current from 250 uA at IREF, its drain 0.6 V under the supply (``tail_iout``, SB)
    :header-rows: 1
@@ -62,10 +65,7 @@ last and settle lowest.
      - the nominal tail
    * - 3
      - 2.950 to 2.986
-     - start-up and amplitude in the lowest band, bounded by the swing row IREF therefore sets the amplitude, and through the
-amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
-parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
-the TC, and `Reference current drift`_ gives the range of drift that keeps the TC row.
+     - start-up and amplitude in the lowest band, bounded by the swing row
 
 The buffer's outputs sit at about 0.62 V and must drive a load like the bench's, the clock pair
 of a CML divide-by-2 stage, AC-coupled through cap_cmim. The supply draws 4.50 mA at tt (model
@@ -395,8 +395,10 @@ in its value tables, because the buffer has no layout.
      - schematic
    * - SS
      - ``signoff sim signoff/snavel.toml BENCH --corner CORNER --samples 0 -j 3`` for the
-       ``startup``, ``pn``, ``tailtau`` and ``swing`` benches, after the tail's code-3 branch and
-       the varactor's PC chain
+       ``startup``, ``pn``, ``tailtau``, ``swing`` and ``tc`` (``--at vdd=1.2``) benches, and
+       ``signoff sim benches/crossings.toml tc --corner ff_wcs --at vdd=1.2 --samples 0``, after
+       the tail's code-3 branch and the varactor's PC chain. The TC's tables under `Temperature`_
+       are from run S, before these changes, which moved the TC by -0.4 to +0.6 ppm/C
      - extracted
 
 Electrical characteristics
@@ -439,18 +441,18 @@ cell is a corner at which the row is not judged.
      - S, MS
    * - Tank swing, single-ended peak, any band, mV (``swing``)
      - at most 300
-     - 245
+     - 247
      - 210
-     - 276
-     - 261
-     - S
+     - 277
+     - 280
+     - SS
    * - Largest MOS gate or drain voltage, V (``stress``)
      - at most 1.65
      - 1.42
-     - 1.28
+     - 1.27
      - 1.33
      - 1.54
-     - S
+     - SS
    * - Lowest frequency (code 3, VT 1.1 V), GHz (``cover_low``)
      - at most 2.3
      - 2.182
@@ -474,18 +476,18 @@ cell is a corner at which the row is not judged.
      - S
    * - Frequency TC at the setting nearest 2.5 GHz, 0 to 105 C, 1.2 V, ppm/C (``tc``)
      - at most 40
-     - 7.1
-     - 20.9
+     - 7.5
+     - 21.5
      -
-     - 11.2
-     - S
+     - 10.8
+     - SS
    * - Same, stretch (``tc_stretch``)
      - at most 15
-     - 7.1
-     - 20.9, missed
+     - 7.5
+     - 21.5, missed
      -
-     - 11.2
-     - S
+     - 10.8
+     - SS
    * - Phase noise at 1 MHz, nominal setting, estimate, dBc/Hz (``phase_noise``)
      - at most -110
      - -116.4
@@ -663,7 +665,7 @@ same figures (X), except the TC at ff_hot_low (see below).
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
      - 9.1 (code 2, VT 0.446 V)
-     - 39.2 (code 1, VT 0.606 V)
+     - 39.7 (code 1, VT 0.603 V, SS)
      - 9.7 (code 1, VT 0.818 V, 1.08 V)
    * - Lowest frequency, GHz (``crossing_cover_low``)
      - at most 2.3

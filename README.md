@@ -41,12 +41,12 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 | Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.421 GHz at tt, 2.394 to 2.449 GHz over the corners | every corner |
 | Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 278 mV | ss_hot |
 | Same, 30 fixed mismatch seeds | at least 180 mV | 275 mV (263 mV on the schematic) | ss_hot |
-| Tank swing, single-ended, any band | at most 300 mV | 276 mV | ss_cold |
+| Tank swing, single-ended, any band | at most 300 mV | 280 mV | ff_cold |
 | Largest MOS gate or drain voltage | at most 1.65 V | 1.54 V | ff_cold |
 | Lowest frequency | at most 2.3 GHz | 2.223 GHz (2.242 GHz at ss_bcs) | ff_cold |
 | Highest frequency | at least 2.7 GHz | 2.753 GHz (2.732 GHz at ff_wcs) | tt |
 | Sub-band overlap | at least 1 MHz | 77.6 MHz | ss_hot |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 20.9 ppm/C (39.2 ppm/C at ff_wcs) | ss_hot |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 21.5 ppm/C (39.7 ppm/C at ff_wcs) | ss_hot |
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -113.2 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.63 ns | ss_hot |
@@ -67,8 +67,8 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | bank | 6251 um2 | 364.5 fF | Q a side with both bits on, at least 40 at tt | 48.0 |
 | varactor | 33603 um2 | 1296.4 fF | smallest Q a side over VT, at least 40 | 946 at ss_hot |
 
-The stretch TC of 15 ppm/C is met at tt and ff_cold (7.1 and 11.2 ppm/C) but not at ss_hot
-(20.9 ppm/C) or at the ff_wcs crossing (39.2 ppm/C). The stretch phase noise of -118 dBc/Hz is
+The stretch TC of 15 ppm/C is met at tt and ff_cold (7.5 and 10.8 ppm/C) but not at ss_hot
+(21.5 ppm/C) or at the ff_wcs crossing (39.7 ppm/C). The stretch phase noise of -118 dBc/Hz is
 missed at every corner (-113.2 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and
 no tracking bias gives 74.8 ppm/C at tt (59.6 and 79.5 ppm/C at ss_hot and ff_cold from `make tc-corners`). The own
 `startup_settings` rows and the tail and varactor cells were last run after the sharper
