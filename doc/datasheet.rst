@@ -4,12 +4,12 @@ Snavel datasheet
 Snavel is a 2.5 GHz LC VCO in IHP SG13G2 for the core-clock PLL of an inference accelerator. A
 cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives a tank of two 1 nH coil
 halves, a head-to-tail PMOS varactor and a band bank with two switched bits. The varactor's
-tank-side terminals are AC-coupled and biased from a divider whose output follows the PMOS's own drift
-with temperature, so the varactor holds its capacitance at every VT. The bank's fixed part loses
-capacitance as the die heats, by the amount the coil's loss pulls the frequency down. The frequency
-therefore holds within the specification's 40 ppm/C from 0 to 105 C without trimming, and your PLL
-can stay in one band as the die heats. Every MOS is sg13_lv. A differential source follower drives
-the PLL's first divider.
+tank-side terminals are AC-coupled and biased from a divider whose output follows the PMOS's own
+drift with temperature, so the varactor holds its capacitance at every VT. The bank's fixed part
+loses capacitance as the die heats, by the amount the coil's loss pulls the frequency down. The
+frequency therefore holds within the specification's 40 ppm/C from 0 to 105 C without trimming, and
+your PLL can stay in one band as the die heats. Every MOS is sg13_lv. A differential source follower
+drives the PLL's first divider.
 
 You get the pair, varactor, bank and tail as drawn cells, and the coil and the buffer as
 schematics. A Verilog-A model of the whole VCO, fitted from the extracted core, is there for your
