@@ -181,21 +181,21 @@ Cause
 ~~~~~
 
 Rerun with PC and the tank saved (scratch copies of ``signoff sim signoff/snavel.toml startup
---corner ss_hot --samples 0 --at bit0=0,1 --at bit1=0,1 --at vtune=0.1,1.1``, extracted), the
-core before these changes gave the following at ss_hot. PC was driven by one inverter from its
-slow RC node, so it took 5.8 ns to fall from 90 to 10 % of VDD, which it reached at 18.15 ns. While it fell,
-the switches damped the tank and the kick from PC to QP was spread over several periods, so the
-tank held only 0.007 to 0.033 mV when PC had fallen. The envelope then grew with time
-constants of 1.31, 1.75, 1.88 and 2.50 ns at codes 0 to 3 with VT 1.1 V (0.88, 1.16, 1.28 and
-1.65 ns at VT 0.1 V), and code 3 with VT 1.1 V held 200 mV only from 48.0 ns.
+--corner ss_hot --samples 0 --at bit0=0,1 --at bit1=0,1 --at vtune=0.1,1.1``, extracted), the core
+before these changes gave the following at ss_hot. PC was driven by one inverter from its slow RC
+node, so it took 5.8 ns to fall from 90 to 10 % of VDD, which it reached at 18.15 ns. While it fell,
+the switches damped the tank and the kick from PC to QP was spread over several periods, so the tank
+held only 0.007 to 0.033 mV when PC had fallen. The envelope then grew with time constants of 1.31,
+1.75, 1.88 and 2.50 ns at codes 0 to 3 with VT 1.1 V (0.88, 1.16, 1.28 and 1.65 ns at VT 0.1 V), and
+code 3 with VT 1.1 V held 200 mV only from 48.0 ns.
 
 A small-signal analysis of the closed loop (an AC run of the whole core at its operating point
-with a current injected across the tank, in which the real part of the admittance at
-resonance is the net conductance) gives the same time constants within 3 %. At code 2 with VT
-1.1 V the pair's negative conductance exceeds the losses, of which the coil alone takes about
-4.9 mS at 105 C, by only 2.66 mS, while 1.6 ns needs 3.06 mS. Each loss that can be removed
-is small: the bank's 6 kohm across the tank gives 0.15 mS, the bit-1 switch 0.23 mS and the
-precharge switches, off, 0.04 mS.
+with a current injected across the tank, in which the real part of the admittance at resonance
+is the net conductance) gives the same time constants within 3 %. At code 2 with VT 1.1 V the
+pair's negative conductance exceeds all the losses by only 2.66 mS, while 1.6 ns needs 3.06 mS.
+The coil alone takes about 4.9 mS at 105 C, and each loss that can be removed is small: the
+bank's 6 kohm across the tank gives 0.15 mS, the bit-1 switch 0.23 mS and the precharge
+switches, off, 0.04 mS.
 
 Fix
 ~~~
@@ -203,10 +203,10 @@ Fix
 The chosen levers leave the nominal setting's 2.5 mA tail and the setting of the TC rows, code
 1, untouched.
 
-- PC now passes through three inverters. The first keeps the 60 % threshold on the RC node, and
-  the last, with a 24 um NMOS, discharges the 0.6 pF of switch and footer gates in 0.23 ns
-  (90 to 10 % at ss_hot), so the 22 fF kick reaches the tank as one step. The RC node's capacitor went from 17
-  to 15 um a side, so PC falls earlier.
+- PC now passes through three inverters. The first keeps the 60 % threshold on the RC node,
+  and the last, with a 24 um NMOS, discharges the 0.6 pF of switch and footer gates in 0.23 ns
+  (90 to 10 % at ss_hot), so the 22 fF kick reaches the tank as one step. The RC node's
+  capacitor went from 17 to 15 um a side, so PC falls earlier.
 - The replica's bottom leg is 5 % longer (21 um). The switches' channel charge, which a sharp
   edge shares out between both sides, pulls the coupled nodes down by about 2 mV as PC falls,
   so they now sit 0.2 to 2.6 mV over the bias before it at ss_hot.
