@@ -200,8 +200,7 @@ switches, off, 0.04 mS.
 Fix
 ~~~
 
-The chosen levers leave the nominal setting's 2.5 mA tail and the setting of the TC rows, code
-1, untouched.
+The tail keeps its 2.5 mA at the nominal setting and at code 1, where the TC rows are taken.
 
 - PC now passes through three inverters. The first keeps the 60 % threshold on the RC node,
   and the last, with a 24 um NMOS, discharges the 0.6 pF of switch and footer gates in 0.23 ns
