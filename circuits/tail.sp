@@ -24,9 +24,9 @@ XMCT S IREF T VSS sg13_lv_nmos w=200u l=0.3u ng=20       ; 20 cascode units, 10x
 * extra branch for code 3
 * Code 3 has the coil's smallest parallel resistance, so both bits add 8 units (about 0.45 mA)
 * to the tail. The switches sit in the unit's source, where their gates see the full supply, and
-* their 20 ohm in series takes about 8 % off the branch. The units share the tail's cascode,
+* their 20 ohm in series takes about a tenth off the branch. The units share the tail's cascode,
 * since a cascode of their own put 20 fF more on S, which moved the TC at ff_wcs by 1.2 ppm/C.
-* The swing row bounds the branch, since code 3 at VT 0.1 V reaches about 285 mV at ff_cold.
+* The swing row bounds the branch, since code 3 at VT 0.1 V reaches about 280 mV at ff_cold.
 XMTX T G SX VSS sg13_lv_nmos w=64u l=0.96u ng=8          ; 8 units, a fifth of the tail
 XSX0 SX B0 SY VSS sg13_lv_nmos w=80u l=0.13u ng=16
 XSX1 SY B1 VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
