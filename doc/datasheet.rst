@@ -2,14 +2,14 @@ Snavel datasheet
 ================
 
 Snavel is a 2.5 GHz LC VCO in IHP SG13G2 for the core-clock PLL of an inference accelerator. A
-cross-coupled NMOS pair at a 2.5 mA tail drives a tank of two 1 nH coil halves, a head-to-tail
-PMOS varactor and a band bank with two switched bits. The varactor's tank-side terminals are
-AC-coupled and biased from a divider whose output follows the PMOS's own drift with temperature,
-so the varactor holds its capacitance at every VT. The bank's fixed part loses capacitance as the
-die heats, by the amount the coil's loss pulls the frequency down. The frequency therefore holds
-within the specification's 40 ppm/C from 0 to 105 C without trimming, and your PLL can stay in one
-band as the die heats. Every MOS is sg13_lv. A differential source follower drives the PLL's first
-divider.
+cross-coupled NMOS pair at a 2.5 mA tail (3.0 mA in the lowest band) drives a tank of two 1 nH coil
+halves, a head-to-tail PMOS varactor and a band bank with two switched bits. The varactor's
+tank-side terminals are AC-coupled and biased from a divider whose output follows the PMOS's own
+drift with temperature, so the varactor holds its capacitance at every VT. The bank's fixed part
+loses capacitance as the die heats, by the amount the coil's loss pulls the frequency down. The
+frequency therefore holds within the specification's 40 ppm/C from 0 to 105 C without trimming, and
+your PLL can stay in one band as the die heats. Every MOS is sg13_lv. A differential source follower
+drives the PLL's first divider.
 
 You get the pair, varactor, bank and tail as drawn cells, and the coil and the buffer as
 schematics. A Verilog-A model of the whole VCO, fitted from the extracted core, is there for your
@@ -50,6 +50,22 @@ take 0.75 mA each from the same diode. IREF therefore sets the amplitude, and th
 amplitude it moves the frequency a little. Every figure here was taken with an ideal 250 uA in
 parallel with 1 Mohm unless it says otherwise. A reference that drifts with temperature adds to
 the TC, and `Reference current drift`_ gives the range of drift that keeps the TC row.
+
+At code 3 both bits switch 8 more mirror units into the tail, because that band has the coil's
+smallest parallel resistance and would otherwise start last and settle lowest.
+
+.. list-table:: Tail current from 250 uA at IREF, its drain 0.6 V under the supply (``tail_iout``, SB)
+   :header-rows: 1
+
+   * - Code
+     - Tail current, mA
+     - Reason
+   * - 0, 1, 2
+     - 2.508 to 2.532
+     - the nominal tail
+   * - 3
+     - 2.950 to 2.986
+     - start-up and amplitude in the lowest band, bounded by the swing row
 
 The buffer's outputs sit at about 0.62 V and must drive a load like the bench's, the clock pair
 of a CML divide-by-2 stage, AC-coupled through cap_cmim. The supply draws 4.50 mA at tt (model
@@ -348,8 +364,8 @@ in its value tables, because the buffer has no layout.
        ss_hot and ff_cold, recorded in ``doc/supply_fast_CORNER.txt``
      - extracted (the ``ramp`` bench: the varactor alone)
    * - MC
-     - ``make mc``, 200 samples at ss_hot with code 3 and VT 1.1 V (``MC_SETTING``), recorded in
-       ``doc/mc_ss_hot.txt``
+     - ``make mc MC_JOBS=3``, 200 samples at ss_hot with code 1 and VT 1.1 V (``MC_SETTING``),
+       recorded in ``doc/mc_ss_hot.txt``
      - schematic
    * - X
      - ``make crossings`` at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high, recorded in
@@ -369,8 +385,20 @@ in its value tables, because the buffer has no layout.
        ``doc/iref_tc.txt``
      - extracted
    * - ST
-     - the ``startup_settings`` bench's log of each setting, from run S at tt, ss_hot, ss_cold and
-       ff_cold, from run SC at ss_bcs, ff_wcs and ff_hot_low, and from run X at ss_cold_high
+     - ``signoff sim signoff/snavel.toml startup_settings --corner tt,ss_hot,ss_cold,ff_cold
+       --samples 0 -j 3`` and ``signoff sim benches/crossings.toml startup_settings --corner
+       ss_bcs,ff_wcs,ff_hot_low,ss_cold_high --samples 0 -j 3``, with the log of each setting
+     - extracted
+   * - STS
+     - ``signoff sim signoff/snavel.toml startup_settings --corner ss_hot,tt,ss_cold,ff_cold
+       --schematic --samples 0 -j 3``
+     - schematic
+   * - SS
+     - ``signoff sim signoff/snavel.toml BENCH --corner CORNER --samples 0 -j 3`` for the
+       ``startup``, ``pn``, ``tailtau``, ``swing`` and ``tc`` (``--at vdd=1.2``) benches, and
+       ``signoff sim benches/crossings.toml tc --corner ff_wcs --at vdd=1.2 --samples 0``, after
+       the tail's code-3 branch and the varactor's PC chain. The TC's tables under `Temperature`_
+       are from run S, before these changes, which moved the TC by -0.4 to +0.6 ppm/C
      - extracted
 
 Electrical characteristics
@@ -413,18 +441,18 @@ cell is a corner at which the row is not judged.
      - S, MS
    * - Tank swing, single-ended peak, any band, mV (``swing``)
      - at most 300
-     - 245
+     - 247
      - 210
-     - 276
-     - 261
-     - S
+     - 277
+     - 280
+     - SS
    * - Largest MOS gate or drain voltage, V (``stress``)
      - at most 1.65
      - 1.42
-     - 1.28
+     - 1.27
      - 1.33
      - 1.54
-     - S
+     - SS
    * - Lowest frequency (code 3, VT 1.1 V), GHz (``cover_low``)
      - at most 2.3
      - 2.182
@@ -448,18 +476,18 @@ cell is a corner at which the row is not judged.
      - S
    * - Frequency TC at the setting nearest 2.5 GHz, 0 to 105 C, 1.2 V, ppm/C (``tc``)
      - at most 40
-     - 7.1
-     - 20.9
+     - 7.5
+     - 21.5
      -
-     - 11.2
-     - S
+     - 10.8
+     - SS
    * - Same, stretch (``tc_stretch``)
      - at most 15
-     - 7.1
-     - 20.9, missed
+     - 7.5
+     - 21.5, missed
      -
-     - 11.2
-     - S
+     - 10.8
+     - SS
    * - Phase noise at 1 MHz, nominal setting, estimate, dBc/Hz (``phase_noise``)
      - at most -110
      - -116.4
@@ -490,11 +518,11 @@ cell is a corner at which the row is not judged.
      - M
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
-     - 2.97
-     - 3.63
-     - 2.82
-     - 2.78
-     - S
+     - 3.00
+     - 3.67
+     - 2.87
+     - 2.81
+     - SS
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
      - 74.8
@@ -540,33 +568,32 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
        at VT 0.1 and 1.1 V, mV (``startup_settings``)
      - at least 200
-     - 305.2
-     - no figure, open
-     - 322.0
-     - 336.6
+     - 309.1
+     - 237.6
+     - 338.8
+     - 337.3
      - ST
    * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
        (``startup_settings_time``)
      - at most 50
-     - 26.1
-     - no figure, open
-     - 29.4
-     - 20.9
+     - 16.2
+     - 23.6
+     - 17.3
+     - 13.5
      - ST
 
-Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 22.0, 32.6, 25.1 and
-18.3 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT, code 3 with
-VT 1.1 V starts last at every corner and crossing, and it also gives the smallest peak everywhere
-except at ff_cold and ss_bcs, where code 1 with VT 1.1 V does (ST).
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8, 20.4, 16.1 and
+12.7 ns at tt, ss_hot, ss_cold and ff_cold (SS). Over every code at both ends of VT, code 1 with
+VT 1.1 V gives the smallest peak at every corner and crossing, and code 1 or code 2 with VT 1.1 V
+starts last (ST). On the schematic the latest start is 26.4 ns at ss_hot (code 2, VT 1.1 V) and
+the smallest peak 217.1 mV there (code 1, VT 1.1 V), with 14.3 to 18.0 ns at tt, ss_cold and
+ff_cold (STS).
 
-At ss_hot the ``startup_settings`` bench gives no figure, so both of its rows are open items
-(``signoff/pending``). Code 3 with VT 1.1 V holds 200 mV from 48.00 ns, with a smallest peak of
-208.0 mV from 50 ns, but VT still moves 0.538 mV in the 50 to 70 ns window, and the bench trusts
-no reading in which VT moves more than 0.5 mV. The supply step pulls VT down, and as it recovers
-the late oscillation pulls it again inside the window. Lowering the common node's resistor from
-about 400 to about 130 ohm took this from 0.586 to 0.538 mV, which is not enough. Every other
-setting holds 200 mV by 39.1 ns at the latest. The design note "Start-up away from the nominal
-setting" (``doc/notes/startup_settings.rst``) gives the runs behind this.
+The precharge pulse PC falls below 10 % of VDD at 12.37 ns at ss_hot and by 8.4 to 12.2 ns at
+the other corners and crossings. Its sharp edge leaves the tank at least 2.29 mV apart at every
+setting at ss_hot, and the varactor's coupled nodes within 1.7 mV of their bias (ST). The design
+note "Start-up away from the nominal setting" (``doc/notes/startup_settings.rst``) gives these
+runs and the budget that is still open, the envelope time constant at VT 1.1 V.
 
 .. list-table:: Start-up at every setting at ss_hot (ST)
    :header-rows: 1
@@ -577,36 +604,36 @@ setting" (``doc/notes/startup_settings.rst``) gives the runs behind this.
      - Holds 200 mV from, ns
    * - 0
      - 0.1
-     - 335.79
-     - 26.776
+     - 336.21
+     - 17.210
    * - 0
      - 1.1
-     - 275.82
-     - 31.995
+     - 276.43
+     - 19.731
    * - 1
      - 0.1
-     - 285.05
-     - 29.813
+     - 285.40
+     - 19.076
    * - 1
      - 1.1
-     - 237.03
-     - 37.533
+     - 237.55
+     - 23.101
    * - 2
      - 0.1
-     - 289.05
-     - 31.052
+     - 289.47
+     - 19.885
    * - 2
      - 1.1
-     - 241.35
-     - 39.065
+     - 241.90
+     - 23.640
    * - 3
      - 0.1
-     - 251.69
-     - 35.707
+     - 305.68
+     - 19.831
    * - 3
      - 1.1
-     - 208.0, no figure (VT moves 0.538 mV in the window)
-     - 48.00, no figure
+     - 261.86
+     - 22.731
 
 The rows of ``signoff/crossings.toml`` at its three crossings (SC). ``make crossings`` gives the
 same figures (X), except the TC at ff_hot_low (see below).
@@ -627,18 +654,18 @@ same figures (X), except the TC at ff_hot_low (see below).
    * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
        (``crossing_startup_settings``, ST)
      - at least 200
-     - 316.2
-     - 292.1
-     - 230.0
+     - 317.0
+     - 305.9
+     - 233.7
    * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
      - at most 50
-     - 23.1
-     - 29.2
-     - 36.1
+     - 14.3
+     - 18.1
+     - 21.1
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
      - 9.1 (code 2, VT 0.446 V)
-     - 39.2 (code 1, VT 0.606 V)
+     - 39.7 (code 1, VT 0.603 V, SS)
      - 9.7 (code 1, VT 0.818 V, 1.08 V)
    * - Lowest frequency, GHz (``crossing_cover_low``)
      - at most 2.3
@@ -685,7 +712,7 @@ the extracted cell at tt, ss_hot and ff_cold (SB). Only the worst figure of each
      - at least 15.7 mS
      - 17.1 mS at ss_hot
    * - tail
-     - tail current from 250 uA (``tail_current``)
+     - tail current from 250 uA at code 2 (``tail_current``)
      - 2.425 to 2.575 mA
      - 2.508 to 2.532 mA over the three corners
    * - bank
@@ -695,7 +722,7 @@ the extracted cell at tt, ss_hot and ff_cold (SB). Only the worst figure of each
    * - varactor
      - smallest Q a side at 2.5 GHz over VT (``varactor_q``)
      - at least 40
-     - 825 at ss_hot
+     - 946 at ss_hot
 
 Temperature
 -----------
@@ -1090,14 +1117,11 @@ Without mismatch the schematic gives 265.3 mV at 2.353 GHz at the nominal settin
 against 278.2 mV at 2.394 GHz on the extracted core (S), for which its devices are sized.
 
 ``make mc`` runs 200 mismatch samples of the start-up bench at ss_hot on the schematic at one
-setting, by default code 3 with VT 1.1 V (``MC_SETTING``), the latest start of the
-``startup_settings`` bench. No sample gave a value there (MC), because the schematic has not
-settled by 50 ns at that setting. The buffer's smallest peak from 50 ns is 52 to 144 mV (median
-83 mV), and VT moves by 0.53 to 0.69 mV in the window. The extracted core itself holds 200 mV
-there only from 48.00 ns (see `Electrical characteristics`_). This is an open item
-(``mc_setting`` in ``signoff/pending``). You can run another setting with, for example,
-``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting. A sample that gives no
-value counts as failing.
+setting, by default code 1 with VT 1.1 V (``MC_SETTING``), which gives the smallest peak of the
+``startup_settings`` bench there on the schematic and on the extracted core. Every sample holds
+the mismatch row's 180 mV, with 213.21 to 220.64 mV from 50 ns (MC). You can run another setting
+with, for example, ``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting. A
+sample that gives no value counts as failing.
 
 Crossings
 ---------
@@ -1112,7 +1136,7 @@ ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only
 ss_cold_high (20.9 ppm/C), and the stretch phase noise at all four.
 
 Start-up over every code at VT 0.1 and 1.1 V (ST) holds at all four crossings, with smallest
-peaks of 316.2, 292.1, 230.0 and 334.9 mV and latest starts of 23.1, 29.2, 36.1 and 25.4 ns at
+peaks of 317.0, 305.9, 233.7 and 346.6 mV and latest starts of 14.3, 18.1, 21.1 and 16.2 ns at
 ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 .. list-table:: Crossings (X)
