@@ -6,8 +6,8 @@
 * swing. Its gate-to-channel voltage peaks at VDD less 0.4 V plus the swing. The width
 * centres the bands on the extracted core, where the post-layout card gives less oxide
 * capacitance for each um than the schematic's.
-XFP P FG P P sg13_lv_pmos w=720u l=0.2u ng=288
-XFN N FG N N sg13_lv_pmos w=720u l=0.2u ng=288
+XFP P FG P P sg13_lv_pmos w=700u l=0.2u ng=280
+XFN N FG N N sg13_lv_pmos w=700u l=0.2u ng=280
 
 * fixed part gate bias, 0.38 V at 1.2 V, rising about 1.4 mV/K
 * The gate's rise moves the oxide toward its inversion shoulder, so the capacitance falls with

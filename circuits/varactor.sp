@@ -21,10 +21,11 @@ XBP VSS COM VSS QP sg13_lv_pmos w=1300u l=0.2u ng=520
 XBN VSS COM VSS QN sg13_lv_pmos w=1300u l=0.2u ng=520
 
 * A devices, gate on the coupled node and well on the common node
-* Their inversion edge adds the steep middle of each band, near VT 0.5 V. At 0.16 um the
-* post-layout card loses a third of the span, so the width is 1.5 times the first 200 um.
-XAP COM QP COM COM sg13_lv_pmos w=300u l=0.16u ng=120
-XAN COM QN COM COM sg13_lv_pmos w=300u l=0.16u ng=120
+* Their inversion edge adds the steep middle of each band, near VT 0.5 V. At 0.2 um, the B
+* devices' length, the post-layout card keeps more of their span than at 0.16 um, and the edge
+* lies lower in VT, so each band gains about 20 MHz inside a pump window of VT 0.2 to 0.9 V.
+XAP COM QP COM COM sg13_lv_pmos w=300u l=0.2u ng=120
+XAN COM QN COM COM sg13_lv_pmos w=300u l=0.2u ng=120
 
 * common node from VT
 * About 130 ohm, so the common node settles in a few ns after the swing shifts its charge. With
@@ -44,10 +45,12 @@ XRB VQ VSS VSS rsil w=1u l=230u b=0
 XCQ VQ VSS cap_cmim w=20u l=20u
 
 * coupled node bias
-* About 220 kohm each. With the coupling and varactor capacitance the corner is near 55 kHz,
-* so their noise reaches the varactor far below the 1 MHz offset.
-XRQP VQ QP VSS rhigh w=0.5u l=70u b=0
-XRQN VQ QN VSS rhigh w=0.5u l=70u b=0
+* About 110 kohm each. With the coupling and varactor capacitance the corner is near 110 kHz,
+* so their noise reaches the varactor far below the 1 MHz offset. The off dump switches leak
+* tens of nA at ff and 105 C, and the drop across these resistors cuts the tracking slope there,
+* so they are no larger.
+XRQP VQ QP VSS rhigh w=0.5u l=35u b=0
+XRQN VQ QN VSS rhigh w=0.5u l=35u b=0
 
 * power-up pulses
 * Each RC node starts at VSS after the supply step and rises through its rppd, which spreads

@@ -542,7 +542,7 @@ def spaced_stack(d, x1, y1, x2, y2, low, high):
 
 # bank floor plan (um); the P half is drawn at x < 0 and the N half mirrors it
 BANK = {
-    "fixed_u": 14.6, "fixed_y": 7.0, "fixed_rows": 8, "fixed_fingers": 36, "fg_u": 12.8,
+    "fixed_u": 14.6, "fixed_y": 7.0, "fixed_rows": 8, "fixed_fingers": 35, "fg_u": 12.8,
     "cap_u": 13.2, "cap1_y": 34.5, "cap0_y": 61.2,
     "gate_u": 7.6, "bit0_u": 8.6, "bit1_u": 9.6, "vdd_x": 6.6, "ptap_u": 10.6,
     "switch_y": 38.0, "switch_pitch": 3.9, "damp_y": 73.0, "strap_y": 79.6,
@@ -590,7 +590,7 @@ def bank_fixed(h):
     h.rect("pSD", ua - 0.18, y0 - 0.3, ua + width + 0.18, top - 0.54)
     h.pcell("ntap1", tap_u, y0 - 0.84, w="1u", l=f"{6.5 * pairs + 0.84:.4g}u")
 
-    # A row of 36 fingers is too wide for one tap (LU.a, 20 um), so the inner side is tied as well,
+    # A row of 35 fingers is too wide for one tap (LU.a, 20 um), so the inner side is tied as well,
     # in pieces that clear the gate crossings by the nBuLay space (NBL.b).
     inner_u = ua - 1.8
     edges = [y0 - 0.84] + [y0 + 6.5 * p + 2.68 + (0.3 if e else 0.0) for p in range(pairs) for e in (0, 1)] + [top]
@@ -1054,11 +1054,11 @@ def draw_varactor(d):
 
         # B devices under the outer cap, A devices at the axis
         mos_capacitor(d, risers, s, 59.4, y0, 2.5, 0.2, 104, rows, 21, q, "COM", body_up=True, channel="VSS")
-        mos_capacitor(d, risers, s, 1.0, y0, 2.5, 0.16, 24, rows, 5, "COM", q, body_up=False)
+        mos_capacitor(d, risers, s, 1.0, y0, 2.5, 0.2, 24, rows, 5, "COM", q, body_up=False)
 
         # coupled node bias resistor, switch and dump in the gap band
         x = 17.5 if s > 0 else -(17.5 + 6.5)
-        resistor(d, risers, "rhigh", 0.5, 14.0, 5, x, 17.0, "VQ", q, pitch=1.5)
+        resistor(d, risers, "rhigh", 0.5, 7.0, 5, x, 17.0, "VQ", q, pitch=1.5)
         width = 0.30 + 16 * 0.51
         sw = finger_row(d, "nmos", 5.0, 0.13, 16, 27.5 if s > 0 else -(27.5 + width), 4.0, tap="apart",
                         flip=s < 0)
@@ -1084,7 +1084,7 @@ def draw_varactor(d):
     risers.riser("PC", kx + 1.9, ky - 1.45)
 
     # one well on COM under both A devices
-    edge = 1.0 + 0.30 + 24 * (0.16 + 0.38) + 0.31
+    edge = 1.0 + 0.30 + 24 * (0.2 + 0.38) + 0.31
     d.rect("NWell", -edge, y0 - 1.62, edge, y0 + pitch * (rows - 1) + 2.81)
 
     # lower band, left to right: dump pulse, replica, divider, common node, precharge pulse
