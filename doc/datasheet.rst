@@ -797,7 +797,7 @@ slope from 0 to 105 C). The schematic's divider gives 13.7 % (0.165 V and 0.81 m
 the resistance of its own ends. Every figure in this datasheet that is marked extracted comes
 from the drawn divider. The slope sits a little
 above the edges' drift, because at fast devices the frequency falls faster above 79 C. The coil's
-share is carried by the bank's fixed part, a PMOS of 720 um a side in strong inversion. Its gate
+share is carried by the bank's fixed part, a PMOS of 700 um a side in strong inversion. Its gate
 sits at 0.382 V at 1.2 V and 27 C and rises 1.41 mV/K at tt, with 0.418 V and 1.47 mV/K at bcs
 and 0.358 V and 1.38 mV/K at wcs. The divider's top leg is all rhigh over an rsil bottom leg,
 which gives the steepest slope that the kit's resistors allow at that level.
@@ -879,7 +879,7 @@ Supply pushing
 
 The tank sits at VDD through the coil's centre tap, while VT and the varactor's common node are
 referenced to VSS. Each coupled node is biased from a divider at 14.3 % of VDD through about
-220 kohm and tied to its tank node through about 11 pF. Below the coupled nodes' bias corner they
+110 kohm and tied to its tank node through about 11 pF. Below the coupled nodes' bias corner they
 follow that share of a supply change and the varactor hardly sees it, so the DC pushing is small.
 Above the corner they follow the tank through the coupling capacitors, and a supply change acts
 like a change of VT the other way, so the pushing there is close to the tuning gain with the
@@ -1270,7 +1270,7 @@ VCO", section 3 (Temperature compensation) and section 4 (VCO design, the NMOS-o
        near VSS keeps the top of each band monotonic at 1.08 V, and it makes the tuning gain
        negative.
    * - Varactor alone compensates
-     - Fixed strong-inversion PMOS, 720 um a side, whose gate rises about 1.4 mV/K from a divider
+     - Fixed strong-inversion PMOS, 700 um a side, whose gate rises about 1.4 mV/K from a divider
        with an all-rhigh top leg
      - The coil's loss pulls the frequency down by about 57 ppm/C in the whole VCO.
    * - 1 nH coil halves
