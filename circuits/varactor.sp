@@ -83,8 +83,11 @@ XIC3N PC PB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
 * the switches open, because its source sits at VSS and theirs at the bias level. The switches
 * damp the tank while they are on, so the 22 fF from PC to QP kicks it by about 2 mV as PC
 * falls, and the oscillation restarts from a known seed.
-XDP QP DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XDN QN DUMP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
+* The dump switches are 10 um, a quarter of the first cut's, because an off switch leaks tens
+* of nA at ff and 105 C and its drop across the bias resistors bends the TC at ff_wcs. At
+* minimum length the halo implant keeps the threshold highest; a longer switch leaked more.
+XDP QP DUMP VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XDN QN DUMP VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XRRT VDD VR VSS rhigh w=20u l=3.4u b=0
 * The bottom leg is 5 % long, so the coupled nodes sit about 3 mV over the bias before PC falls
 * and the switches' channel charge takes them back to it.

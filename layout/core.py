@@ -1116,8 +1116,8 @@ def draw_varactor(d):
         risers.pad("VR", *sw["s"])
         risers.pad("VSS", *sw["t"])
         risers.pad(q, *sw["d"], metal="Metal2")
-        width = 0.30 + 8 * 0.51
-        dump = finger_row(d, "nmos", 5.0, 0.13, 8, 39.5 if s > 0 else -(39.5 + width), 4.0, tap="merge",
+        width = 0.30 + 2 * 0.51
+        dump = finger_row(d, "nmos", 5.0, 0.13, 2, 39.5 if s > 0 else -(39.5 + width), 4.0, tap="merge",
                           flip=s < 0)
         risers.pad("DUMP", *dump["g"])
         risers.pad("VSS", *dump["s"])
