@@ -98,8 +98,9 @@ section named.
    * - Loop stability over the tuning gain
      - -32 to -472 MHz/V over VT 0.1 to 1.1 V, -41 to -444 MHz/V over VT 0.2 to 0.9 V
      - `Tuning`_
-   * - Band search tolerance within VT 0.2 to 0.9 V
-     - adjacent bands overlap there by 7.3 MHz at worst (ss_hot)
+   * - Band search tolerance, pump window VT 0.2 V to VDD less 0.18 V
+     - every band holds its channel from 0 to 105 C, and adjacent hold ranges overlap by 28.2 MHz
+       at worst (ss_hot, ``hold`` in ``make test``) and 46.9 MHz at the crossings (``make hold``)
      - `Tuning`_
 
 Tuning
@@ -285,6 +286,58 @@ search must allow for these figures.
      - 104.1
      - 27.0
      - TG
+
+Hold ranges over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A charge pump on the VCO's own supply reaches VT 0.2 V to VDD less 0.18 V (0.9 V at 1.08 V,
+1.02 V at 1.2 V, 1.1 V at 1.32 V). A band holds a channel when some VT in that window reaches it
+at every die temperature from 0 to 105 C, so a band chosen at any temperature keeps lock as the
+die heats. Because the frequency falls as VT rises, band k holds from the highest of its
+frequencies at the window's top to the lowest of those at its bottom, over 0, 27, 53, 79 and
+105 C. The ``hold`` bench gives the smallest overlap of adjacent hold ranges and the ends of
+their union at each corner's own supply (``make test`` for the corners, ``make hold`` and its
+record ``doc/hold.txt`` for the crossings, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, V
+     - Smallest hold overlap, MHz
+     - Union of the hold ranges, GHz
+   * - tt
+     - 1.2
+     - 73.8
+     - 2.1981 to 2.7577
+   * - ss_hot and ss_cold
+     - 1.08
+     - 28.2
+     - 2.2015 to 2.7631
+   * - ff_cold
+     - 1.32
+     - 97.8
+     - 2.2209 to 2.7602
+   * - ss_bcs
+     - 1.2
+     - 72.0
+     - 2.2641 to 2.7852
+   * - ff_wcs
+     - 1.2
+     - 72.1
+     - 2.1462 to 2.7333
+   * - ff_hot_low
+     - 1.08
+     - 46.9
+     - 2.2708 to 2.7625
+   * - ss_cold_high
+     - 1.32
+     - 83.1
+     - 2.1451 to 2.7510
+
+A band search can therefore count each
+code at two VT levels near the window's ends and keep the code with the largest smaller margin
+to the target.
 
 Corners and runs
 ----------------

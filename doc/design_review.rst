@@ -17,8 +17,9 @@ block concerned where no bench covers them. Rows F22 onwards were found on the e
 and their figures are from extracted runs. Rows F26 to F28 concern the Verilog-A model and its
 benches. Rows DR25 to DR32 come from a review of the extracted core at settings and conditions
 that the configurations did not cover, and their figures are from extracted runs unless they
-name the schematic. Row DR38 comes from a start-up timeline of the extracted core at its weakest
-setting. The failing cases of DR27 to DR29 and DR32 quote the review's runs on the
+name the schematic. Rows DR33 to DR37 come from a review of the plan for the PLL's divider and
+band search, checked against runs of the extracted core, and row DR38 from a start-up timeline of
+the extracted core at its weakest setting. The failing cases of DR27 to DR29 and DR32 quote the review's runs on the
 circuit as it then stood, and the fixes give the figures of the circuit as drawn now. Where a row's fix names a figure, the circuit has
 since been drawn; the datasheet gives the extracted figures.
 
@@ -486,6 +487,61 @@ since been drawn; the datasheet gives the extracted figures.
        ff_hot_low and ff_cold at 1.08 V.
      - ``overlap_pump_mhz`` of the ``tuning`` bench at every corner and crossing, ``make
        tuning-gain`` and its record ``doc/tuning_gain.txt``
+   * - DR33
+     - A band search at one VT level cannot land in the hold overlap. At ss on 1.08 V code 1 at
+       VT 0.9 V and code 2 at VT 0.2 V held 2.4342 and 2.4386 GHz at worst over 0 to 105 C, an
+       overlap of 4.4 MHz, while the boundary between the two codes at one VT moves 5.8 to
+       6.0 MHz with the die temperature at the search. A 2.440 GHz channel searched cold gets
+       code 2, which cannot reach it at 105 C inside the pump window.
+     - S
+     - The search counts each code at two VT levels near the window's ends and keeps the code
+       with the largest smaller margin to the target, over a window of at least 2.5 us. The
+       overlap budget is the edges' drift plus two counts plus the level's error, 15 MHz, which
+       the band plan now meets (DR34).
+     - ``hold_overlap`` at tt, ss_hot and ff_cold; the search itself is not built yet, pending:
+       ``band_search``
+   * - DR34
+     - The band plan left 4.4 MHz of hold overlap at ss on 1.08 V, where the pump window (VT
+       0.2 V to VDD less 0.18 V) ends at 0.9 V below the steep top of each band.
+     - S
+     - The varactor's A devices are 0.2 um long instead of 0.16 um, so each band gains about
+       20 MHz inside the window, and the bank's fixed PMOS is 700 um a side instead of 720 um to
+       put back the top of the bands, and the dump switches are 10 um so that their leakage no
+       longer bends the TC at ff_wcs. The hold overlap at ss on 1.08 V is 28.2 MHz in ``make
+       test`` and at least 46.9 MHz at the crossings (design note "Band plan for the pump
+       window"). A bias that follows VDD was also tried and gave
+       27.9 MHz, but it spreads the coupled nodes' level over process and was not taken.
+     - ``hold_overlap``, ``hold_low`` and ``hold_high`` of the ``hold`` bench at tt, ss_hot and
+       ff_cold (ss_cold repeats ss_hot's runs), ``make hold`` at every crossing and its record
+       ``doc/hold.txt``
+   * - DR35
+     - A VT step leaves a frequency tail of several microseconds. The coupled nodes take 0.12 to
+       0.17 of the step through the varactor and relax through their bias resistors and 11 pF,
+       so a search that counts within 2.4 us of a level change reads 8 to 19 MHz high.
+     - M
+     - The search waits three time constants after each level change and the power-up settling
+       after reset. The model gains the lag, and the datasheet gives the fast and DC tuning
+       gains. The coupled nodes' bias resistors are now about 110 kohm (DR34's change), which by
+       the review's arithmetic halves the time constant to about 1.5 to 2.2 us (not yet run).
+     - Not built yet, pending: ``band_search`` (the ``afc`` bench on the lagged model, the
+       model's step test)
+   * - DR36
+     - FAIL cannot be reached on a dead or absent DIV4. The count's request and acknowledge
+       needs DIV4 edges, so a missing DIV4 hangs the search, and a dead VCO leaves a CML divider
+       self-oscillating so that every code counts the same.
+     - S
+     - A timeout on the acknowledge ends in FAIL, and FAIL is raised unless the counts fall from
+       code to code by at least half the band step. A START waits for the acknowledge to clear.
+     - Not built yet, pending: ``band_search``
+   * - DR37
+     - The chain never runs with its logic on transistors, and the new benches exceed CI's time.
+       The hold figure at three supplies on seven corners would take about 315 CPU-minutes.
+     - M
+     - The ``hold`` bench runs 40 powered runs a corner (about 6.4 CPU-minutes) at tt, ss_hot and
+       ff_cold in CI, and at the crossings by ``make hold``. The ``chain`` bench and the
+       prescaler's full load in ``startup`` come with the divider and the search.
+     - CI's time on a clean clone (README); the chain is not built yet, pending: ``prescaler``,
+       ``band_search``
    * - DR38
      - Start-up at the weakest setting loses its seed to the precharge. At ss_hot, code 3 with VT
        1.1 V, PC fell slowly to 10 % of VDD at 18.1 ns, the tank sat under 0.1 mV until 24 ns and

@@ -111,3 +111,57 @@ worst figure as the hold bench.
 The change costs TC at the ff_wcs crossing, because the longer A devices raise the tuning gain
 in the band's middle, where the coupled nodes' tracking error acts (see the design note "TC at
 the passive crossings").
+
+As signed off
+-------------
+
+The dump switches of the varactor's precharge were then cut from 40 to 10 um (design note "TC at
+the passive crossings"). With that change ``make test`` on a clean clone (``signoff run
+signoff/snavel.toml``, extracted core) gives a hold overlap of 28.2 MHz at ss_hot (ss_cold repeats
+its runs), 97.8 MHz at most over tt and ff_cold, a lowest hold frequency of 2.2209 GHz at worst
+(ff_cold) and a highest of 2.7577 GHz at worst (tt). ``make hold`` (record ``doc/hold.txt``)
+gives at the crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Window top, V
+     - Hold overlap, MHz
+     - Lowest, GHz
+     - Highest, GHz
+   * - ss_bcs
+     - 1.02
+     - 72.0
+     - 2.2641
+     - 2.7852
+   * - ff_wcs
+     - 1.02
+     - 72.1
+     - 2.1462
+     - 2.7333
+   * - ff_hot_low
+     - 0.90
+     - 46.9
+     - 2.2708
+     - 2.7625
+   * - ss_cold_high
+     - 1.10
+     - 83.1
+     - 2.1451
+     - 2.7510
+
+A bias that follows the supply
+------------------------------
+
+The other route, tuning edges that move down with the supply, was also built and drawn on a
+branch of its own. The coupled nodes were biased a PMOS and an NMOS gate drop below VDD (a PMOS
+diode on an rsil load, then an NMOS follower on an rppd load), which follows 0.52 of a supply
+change and rises 0.88 mV/K at tt. On the extracted core with the old varactor and bank
+(``signoff sim signoff/snavel.toml hold``) it gave 25.1 MHz at ss on 1.08 V and 16.6 MHz at
+ff_wcs, and the TC at 2.5 GHz was 6.5, 10.1 and 11.1 ppm/C at tt, ss_hot and ff_cold and
+29.3 ppm/C at ff_wcs. It was not taken, because its level spreads 0.106 to 0.259 V over the
+MOS and resistor corners against 0.158 to 0.193 V for the divider, which puts the coupled nodes
+near 0.05 V at ss, 1.08 V, 0 C, because its DC pushing rises from +9 to +110 MHz/V, and because
+the varactor cell grows by 17 %. The sizing route above meets the hold budgets with the divider
+kept.
