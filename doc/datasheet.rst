@@ -417,7 +417,7 @@ in its value tables, because the buffer has no layout.
        ss_hot and ff_cold, recorded in ``doc/supply_fast_CORNER.txt``
      - extracted (the ``ramp`` bench: the varactor alone)
    * - MC
-     - ``make mc MC_JOBS=3``, 200 samples at ss_hot with code 1 and VT 1.1 V (``MC_SETTING``),
+     - ``make mc MC_JOBS=5``, 200 samples at ss_hot with code 1 and VT 1.1 V (``MC_SETTING``),
        recorded in ``doc/mc_ss_hot.txt``
      - schematic
    * - X
@@ -1171,8 +1171,12 @@ against 278.2 mV at 2.394 GHz on the extracted core (S), for which its devices a
 
 ``make mc`` runs 200 mismatch samples of the start-up bench at ss_hot on the schematic at one
 setting, by default code 1 with VT 1.1 V (``MC_SETTING``), which gives the smallest peak of the
-``startup_settings`` bench there on the schematic and on the extracted core. Every sample holds
-the mismatch row's 180 mV, with 213.21 to 220.64 mV from 50 ns (MC). You can run another setting
+``startup_settings`` bench there on the schematic and on the extracted core.
+Before the band plan for the pump window (A devices at 0.2 um, bias resistors halved, dump switches
+at 10 um), every sample held the mismatch row's 180 mV there, with 213.21 to 220.64 mV from 50 ns.
+On the core as it now stands (MC) no sample gives a value: the frequency of every run still moves
+in the 50 to 70 ns window, by 27 to 28 ppm between the window's halves against the routine's
+20 ppm, so the routine refuses it. This is open in ``signoff/pending`` (``mc_setting``). You can run another setting
 with, for example, ``make mc MC_SETTING="bit0=0 bit1=1 vtune=0.6"`` for the nominal setting. A
 sample that gives no value counts as failing.
 

@@ -300,8 +300,13 @@ benches/crossings.toml startup_settings --corner ss_bcs,ff_wcs,ff_hot_low,ss_col
      - 2.39
 
 At ss_hot every setting grows from at least 2.29 mV at 12.37 ns and holds 200 mV by 23.6 ns,
-against 48.0 ns before. ``make mc MC_JOBS=3`` at the weakest setting, code 1 with VT 1.1 V, gives
-213.21 to 220.64 mV for all 200 schematic samples at ss_hot (``doc/mc_ss_hot.txt``). On the schematic (``signoff sim signoff/snavel.toml startup_settings
+against 48.0 ns before. ``make mc MC_JOBS=3`` at the weakest setting, code 1 with VT 1.1 V, gave
+213.21 to 220.64 mV for all 200 schematic samples at ss_hot on this core. After the band plan for
+the pump window (A devices at 0.2 um, the coupled nodes' bias resistors halved, dump switches at
+10 um) ``make mc MC_JOBS=5`` gives no value for any sample (``doc/mc_ss_hot.txt``): the frequency
+still moves by 27 to 28 ppm between the halves of the 50 to 70 ns window, against the routine's
+20 ppm. The cause was not run down; the schematic's coupled nodes start about 6 mV from their
+bias after PC at ss_hot, and the halved bias resistors change how that error settles. On the schematic (``signoff sim signoff/snavel.toml startup_settings
 --corner ss_hot,tt,ss_cold,ff_cold --schematic --samples 0 -j 3``) the latest start is 26.4 ns
 at ss_hot (code 2, VT 1.1 V), 17.0, 18.0 and 14.3 ns at tt, ss_cold and ff_cold, and the
 smallest peak 217.1 mV at ss_hot (code 1, VT 1.1 V).
