@@ -100,8 +100,16 @@ window").
    0.6 and 0.85 V), because the longer A devices raise the tuning gain where the tracking error
    acts.
 2. With the bias resistors halved: 35.8 ppm/C at ff_wcs, 25.8 at ss_bcs and 32.5 at ss_cold_high
-   on its own 1.32 V (27.7 at 1.2 V from the bench below). This is the design as drawn.
+   on its own 1.32 V (27.7 at 1.2 V). Kept.
 3. With the fixed PMOS's gate about 30 mV higher as well (both rhigh of its divider 0.89 times as
    long): 31.6 ppm/C at ff_wcs, 26.8 at ss_cold_high, but 36.6 at ss_bcs, where the slow
    device sits nearer its inversion shoulder and gains about twice as much compensation. Not
    taken.
+4. The dump switches cut from 40 to 10 um at minimum length, a quarter of the leakage, after a
+   trial at 40 um and 0.4 um had made it worse (108 ppm/C at ff_wcs, since the halo implant keeps
+   the threshold highest at minimum length). This is the design as drawn. ``signoff sim
+   signoff/crossings.toml tc_window --corner CORNER --samples 0`` on the extracted core gives
+   26.0 ppm/C at ss_bcs, 27.7 at ff_wcs and 12.9 at ff_hot_low (its own 1.08 V), and ``make
+   test`` on a clean clone gives 27.66 ppm/C at ff_wcs for ``crossing_tc_window`` and 19.9 ppm/C
+   for ``crossing_tc``. The aim of 30 ppm/C is met at the three crossings of CI. ss_cold_high was
+   not run again after this change (27.7 ppm/C at 1.2 V before it).
