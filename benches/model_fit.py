@@ -24,10 +24,10 @@ CARDS = Path("build/model")
 DECK = """* Snavel model at the corner
 {header}
 .include {card}
-.include benches/divload.sp
+.include circuits/prescaler.sp
 
 Vsup vdd 0 {{vdd}}
-Vload vddl 0 {{vdd}}
+Vddp vddp 0 {{vdd}}
 Iref 0 iref 250u
 Rref iref 0 1meg
 Vtune tune 0 0.6
@@ -38,7 +38,7 @@ Vbit1 bit1 0 0
 Rbit1 bit1 b1 1k
 
 Ndut vdd 0 vt b0 b1 iref outp outn snavel_vco_fit
-Xload outp outn vddl 0 divload
+Xload outp outn lq lqb vddp 0 prescaler_front
 
 .control
 pre_osdi {osdi}

@@ -4,7 +4,7 @@
 
 * open-loop copy: pair gates held at the tank's DC level
 Vsupo vddo 0 {vdd}
-Vloado vddlo 0 {vdd}
+Vddpo vddpo 0 {vdd}
 Irefo 0 irefo 250u
 Rrefo irefo 0 1meg
 Rtuneo tune vto 1k
@@ -12,7 +12,7 @@ Rbit0o bit0 b0o 1k
 Rbit1o bit1 b1o 1k
 Vgate gate 0 {vdd}
 Xopen vddo 0 vto b0o b1o irefo outpo outno tpo tno gate gate vco_core
-Xloado outpo outno vddlo 0 divload
+Xloado outpo outno lqo lqbo vddpo 0 prescaler_front
 Iinject tno tpo dc 0 ac 1
 
 * tuning variable of the open-loop varactor, read only

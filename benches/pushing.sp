@@ -4,13 +4,13 @@
 .param vtune=0.6 offset=0 step=0
 .include circuits/coil.sp
 .include circuits/vco.sp
-.include benches/divload.sp
+.include circuits/prescaler.sp
 
 * offset the supply from the start, or step it with a 100 ps edge at 30 ns
 Vsup vdd 0 dc {vdd+offset} pwl(0 {vdd+offset} 30n {vdd+offset} 30.1n {vdd+offset+step})
 
-* hold the divider load, reference and VT apart from the supply
-Vload vddl 0 {vdd}
+* hold the prescaler, reference and VT apart from the supply
+Vddp vddp 0 {vdd}
 Iref 0 iref 250u
 Rref iref 0 1meg
 Vtune tune 0 {vtune}
@@ -21,10 +21,10 @@ Rbit0 0 b0 1k
 Rbit1 vdd b1 1k
 
 Xdut vdd 0 vt b0 b1 iref outp outn vco
-Xload outp outn vddl 0 divload
+Xload outp outn lq lqb vddp 0 prescaler_front
 
 * Hold the tank 50 mV apart while the operating point is found, as in the powered runs.
-.ic v(xdut.tp)={vdd+offset+0.025} v(xdut.tn)={vdd+offset-0.025}
+.ic v(xdut.tp)={vdd+offset+0.025} v(xdut.tn)={vdd+offset-0.025} v(xload.m)={vdd-0.3} v(xload.mb)={vdd}
 
 * put a lone varactor's tank pins on a supply that carries the AC stimulus
 Vsupa vdda 0 dc {vdd} ac 1

@@ -6,15 +6,23 @@
 .param vtune=0.6 bit0=0 bit1=1
 .include benches/stepped.sp
 
+* rest of the prescaler, into the counter's first flop on its own supply
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+Xback lq lqb div4 vddp 0 prescaler_back
+Vddc vddc 0 pwl(0 0 1n {vdd})
+Xflop fq fqn div4 fqn vddc vddc 0 sg13g2_dfrbp_1
+.ic v(xback.m2)=0 v(xback.m2b)=10m
+
 .control
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn) v(vt) v(xdut.tp) v(xdut.tn) i(vsup) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn)
+save v(outp) v(outn) v(vt) v(xdut.tp) v(xdut.tn) i(vsup) v(xdut.xc.xv.qp) v(xdut.xc.xv.qn) v(div4) i(vddp)
 tran 1p 70n 0 3p uic
 let vbuf = v(outp) - v(outn)
 let vtank = v(xdut.tp) - v(xdut.tn)
 let isup = -i(vsup)
 let qcm = (v(xdut.xc.xv.qp) + v(xdut.xc.xv.qn)) / 2
-wrdata startup.dat vbuf vtank v(vt) isup qcm
+let iddp = -i(vddp)
+wrdata startup.dat vbuf vtank v(vt) isup qcm v(div4) iddp
 .endc
 .end

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import spice, vco
+from meas import divider, spice, vco
 
 # Windows and levels
 START_LEVEL = 0.2
@@ -84,6 +84,17 @@ def startup():
         print(f"no start-up time: {error}", file=sys.stderr)
     print(f"p_mw = {power * 1e3:.4f}")
     print(f"vtank_mv = {tank * 1e3:.2f}")
+    prescaler(wave, start, stop)
+
+
+def prescaler(wave, start, stop):
+    """Division of the whole prescaler from the buffer's output, and its supply's power."""
+    time = wave["time"]
+    figures = divider.division(time, wave["vbuf"], wave["v(div4)"], supply(), start, stop)
+    print(f"div_ratio_err_ppm = {figures['ratio_error_ppm']:.2f}")
+    print(f"div_duty_min_pct = {100 * figures['duty_min']:.3f}")
+    print(f"div_duty_max_pct = {100 * figures['duty_max']:.3f}")
+    print(f"p_div_mw = {supply() * vco.average(time, wave['iddp'], start, stop) * 1e3:.4f}")
 
 
 def startup_settings():
