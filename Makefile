@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/snavel.toml
 CROSSING_CONFIG = signoff/crossings.toml
 CROSSINGS = ss_bcs ff_wcs ff_hot_low ss_cold_high
-BLOCKS = pair tail bank varactor
+BLOCKS = pair tail bank varactor buffer
 KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -65,6 +65,12 @@ extract: $(EXTRACTED)
 build/extracted/%.merged.spice: build/layout/%.gds signoff/%.toml circuits/%.sp layout/merge.py | $(VENV_READY)
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice circuits/$*.sp $@
+
+# Magic has no isolbox device, so signoff extract refuses the buffer: extract it with Magic
+# directly and take the isolboxes from the schematic
+build/extracted/buffer.merged.spice: build/layout/buffer.gds circuits/buffer.sp layout/extract.py layout/merge.py | $(VENV_READY)
+	$(PYTHON) layout/extract.py build/layout/buffer.gds circuits/buffer.sp build/extracted/buffer.spice
+	$(PYTHON) layout/merge.py build/extracted/buffer.spice circuits/buffer.sp $@
 
 unit: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests

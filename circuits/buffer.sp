@@ -13,7 +13,4 @@ XIBN OUTN VDD VSS isolbox w=12u l=12u                    ; its p-well junction l
 XMSP OUTP VB VSS VSS sg13_lv_nmos w=96u l=0.96u ng=12   ; 12 tail units (8u/0.96u), 3x the diode's 4-unit equivalent, 0.75 mA
 XMSN OUTN VB VSS VSS sg13_lv_nmos w=96u l=0.96u ng=12   ; 12 tail units (8u/0.96u), 3x the diode's 4-unit equivalent, 0.75 mA
 
-* output routes to the divider
-XCWP OUTP VSS cparasitic c=10f                           ; about 50 um of routing
-XCWN OUTN VSS cparasitic c=10f                           ; about 50 um of routing
 .ends buffer

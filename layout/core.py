@@ -1,4 +1,4 @@
-"""Snavel's drawn core: pair, varactor, bank and tail, one cell each, with the kit's PCells.
+"""Snavel's drawn core: pair, varactor, bank, tail and buffer, one cell each, with the kit's PCells.
 
 Run from the project's root:
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py [-rd cells=pair,tail]
@@ -1166,7 +1166,106 @@ def draw_varactor(d):
         d.label(net, "Metal4", x1, t["y"] - t["w"] / 2, x1 + 1.0, t["y"] + t["w"] / 2)
 
 
-CELLS = {"pair": draw_pair, "tail": draw_tail, "bank": draw_bank, "varactor": draw_varactor}
+# ---- buffer (drawn by draw_buffer) ----
+
+def draw_buffer(d):
+    # floor plan (um): sinks on the bottom, each follower over its sink in its own isolbox
+    ws, ls, ns = 8.0, 0.96, 12                      # sink fingers, 12 tail units
+    wf, lf, nf = 5.0, 0.13, 8                       # follower fingers
+    sink_w = ns * (ls + 0.38) + 0.30
+    follow_w = nf * (lf + 0.38) + 0.30
+    sink_u = 2.26                                   # inner diffusion edge of a sink row
+    centre = sink_u + sink_w / 2                    # each follower stands over its sink's centre
+    edge = sink_u + sink_w + 0.21 + (ls + 0.68) + 0.21 + 0.4
+    inner = 9.9                                     # isolbox l and w of 12 um less two 1.05 um well rings
+    iso_u, iso_y = centre - inner / 2, 11.55        # lower corner of the isolated p-well nearest the axis
+    top = iso_y + inner + 2.6
+    vdd = (iso_y + inner + 0.35, iso_y + inner + 1.35)
+    vb_y = ws + 0.18                                # top of the sink gates
+
+    # substrate: tap columns at the axis and the outer ends, tap row and VSS strap along the bottom
+    ptap(d, -0.2, -2.0, 0.2, vb_y + 0.3, contacts=(-0.2, -1.2, 0.2, vb_y - 0.5))
+    ptap(d, -edge, -2.0, edge, -1.6)
+    d.rect("Metal1", -edge, -2.0, edge, -0.30)
+    d.rect("Metal2", -edge, -2.0, edge, -0.9)
+    d.vias("Via1", -edge + 0.1, -1.9, edge - 0.1, -1.0)
+    d.label("VSS", "Metal2", -edge, -2.0, edge, -0.9)
+
+    for s, side in ((-1, "P"), (1, "N")):
+        def at(u, width):
+            """Left edge of a box width um wide whose nearer edge lies u um from the axis."""
+            return s * u if s > 0 else -(u + width)
+
+        ptap(d, *span(s * (edge - 0.4), s * edge, -2.0, vb_y + 0.3),
+             contacts=span(s * (edge - 0.4), s * edge, -1.2, vb_y - 0.5))
+
+        # sink row, a dummy at each end tied to the tap columns
+        x = at(sink_u, sink_w)
+        sink = mos_row(d, "nmos", ws, ls, ns, x, 0.0)
+        dummy_finger(d, ws, ls, at(0.41, ls + 0.68), 0.0, 0.0)
+        dummy_finger(d, ws, ls, at(sink_u + sink_w + 0.21, ls + 0.68), 0.0, s * (edge - 0.2))
+
+        # sink gates up to a VB run in Metal3 across the axis
+        # The gate bar carries no signal current, so VB is taken at the gap nearest the axis only,
+        # which keeps the run from crossing the drain strips (OUTP, OUTN).
+        gate_top = sink["g"][1] - 0.07
+        d.rect("Metal1", sink["g"][0], gate_top + 0.02, sink["g"][2], gate_top + 0.28)
+        cx = x + 0.15 + (2 if s > 0 else ns - 2) * (ls + 0.38)
+        d.vias("Via1", cx - 0.095, gate_top + 0.055, cx + 0.095, gate_top + 0.245)
+        d.vias("Via2", cx - 0.095, gate_top + 0.055, cx + 0.095, gate_top + 0.245)
+        for metal in ("Metal2", "Metal3"):
+            d.rect(metal, cx - 0.195, gate_top - 0.13, cx + 0.195, gate_top + 0.27)
+        d.rect("Metal3", *span(0.0, cx, gate_top - 0.13, gate_top + 0.27))
+
+        # isolbox: the n-well ring on VDD through its contact ring, the p-well tied to the source
+        # The tap ring stands 0.6 um inside the well, since the nBuLay edge lies 0.65 um outside it
+        # and must enclose every active in the p-well by 1.24 um (nmosi.b).
+        px = at(iso_u, inner)
+        d.pcell("isolbox", px, iso_y, w="12u", l="12u", cont_ring="O")
+        for y1 in (iso_y + 0.6, iso_y + inner - 1.0):
+            ptap(d, px + 0.6, y1, px + inner - 0.6, y1 + 0.4, contacts=(px + 1.0, y1, px + inner - 1.0, y1 + 0.4))
+        for x1 in (px + 0.6, px + inner - 1.0):
+            ptap(d, x1, iso_y + 0.6, x1 + 0.4, iso_y + inner - 0.6)
+
+        # follower row in the middle of the well, dummies tied to the tap ring
+        fx = px + (inner - follow_w) / 2
+        fy = iso_y + 1.6
+        follower = mos_row(d, "nmos", wf, lf, nf, fx, fy)
+        dummy_finger(d, wf, lf, fx - 1.02, fy, px + 0.8)
+        dummy_finger(d, wf, lf, fx + follow_w + 0.21, fy, px + inner - 0.8)
+
+        # source bar to the tap ring, and down in Metal2 to the sink drains (OUTP, OUTN)
+        d.rect("Metal1", fx, iso_y + 0.6, fx + follow_w, follower["s"][3])
+        d.vias("Via1", fx + 0.1, iso_y + 0.65, fx + follow_w - 0.1, follower["s"][3] - 0.05)
+        d.rect("Metal2", fx, sink["d"][1], fx + follow_w, follower["s"][3])
+        d.label("OUT" + side, "Metal2", fx, sink["d"][3] + 0.3, fx + follow_w, sink["d"][3] + 1.3)
+
+        # follower gates up to Metal3 and out to the top edge beside the well (INP, INN)
+        gate_top = follower["g"][1] - 0.07
+        d.rect("Metal1", follower["g"][0], gate_top + 0.02, follower["g"][2], gate_top + 0.28)
+        sites = [fx + 0.15 + k * (lf + 0.38) for k in range(2, nf, 2)]
+        for cx in sites:
+            d.vias("Via1", cx - 0.095, gate_top + 0.055, cx + 0.095, gate_top + 0.245)
+            d.vias("Via2", cx - 0.095, gate_top + 0.055, cx + 0.095, gate_top + 0.245)
+            for metal in ("Metal2", "Metal3"):
+                d.rect(metal, cx - 0.195, gate_top - 0.13, cx + 0.195, gate_top + 0.27)
+        lane = edge - 2.4
+        d.rect("Metal3", *span(s * (lane + 0.8), sites[0] if s > 0 else sites[-1], gate_top - 0.13, gate_top + 0.27))
+        d.rect("Metal3", *span(s * lane, s * (lane + 0.8), gate_top - 0.13, top))
+        d.label("IN" + side, "Metal3", *span(s * lane, s * (lane + 0.8), top - 0.8, top))
+
+        # drains up to the VDD strap over the well ring, with the ring's top side under it
+        drain = follower["d"]
+        d.rect("Metal2", drain[0], drain[1], drain[2], vdd[1])
+        ring = iso_y + inner + 0.54
+        d.vias("Via1", px + 0.2, ring - 0.1, px + inner - 0.2, ring + 0.1)
+
+    d.rect("Metal2", -edge, vdd[0], edge, vdd[1])
+    d.label("VDD", "Metal2", -edge, vdd[0], -edge + 1.0, vdd[1])
+    d.label("VB", "Metal3", -1.0, vb_y - 0.13, 1.0, vb_y + 0.27)
+
+
+CELLS = {"pair": draw_pair, "tail": draw_tail, "bank": draw_bank, "varactor": draw_varactor, "buffer": draw_buffer}
 
 
 def main():
