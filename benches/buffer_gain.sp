@@ -1,8 +1,8 @@
-* Snavel buffer gain into the divider load
+* Snavel buffer gain into the prescaler's first stage
 * The inputs sit at the tank's common mode (VDD, the coil's centre tap). VB comes from the tail's
 * diode, three 12-unit devices in series fed by IREF, so each sink mirrors 12 units against its
 * 4-unit equivalent.
-.include benches/divload.sp
+.include circuits/prescaler.sp
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ Vinn inn 0 dc {vdd} ac 0.5 180
 Vbuf vddb 0 {vdd}
 
 Xdut inp inn outp outn vb vddb 0 buffer
-Xload outp outn vdd 0 divload
+Xload outp outn lq lqb vdd 0 prescaler_front
 
 .control
 op

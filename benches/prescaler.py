@@ -58,7 +58,32 @@ wrdata {name}.dat vtank v(div4) iddp
 .end
 """
 
-# The buffer's followers show about 100 ohm at 2.5 GHz and sit near 0.62 V (.ac of the buffer at tt).
+# The buffer's output level and the magnitude of its output impedance at the corner, which the
+# prescaler-alone runs take as their source resistance; the tail at code 2 biases the buffer from IREF
+BUFFER_DECK = """* Snavel buffer output impedance
+{header}
+.include {netlist}
+Vsup vdd 0 {{vdd}}
+Iref 0 iref 250u
+Rref iref 0 1meg
+Vsource s 0 0.5
+Vbit0 b0 0 0
+Vbit1 b1 0 {{vdd}}
+Xtail iref s vb b0 b1 0 tail
+Xbuf vdd vdd outp outn vb vdd 0 buffer
+Iprobe 0 outp dc 0 ac 1
+
+.control
+op
+let level = v(outp)
+echo "level_v = $&level"
+ac lin 1 2.5g 2.5g
+let impedance = mag(v(outp))
+echo "impedance_ohm = $&impedance"
+.endc
+.end
+"""
+
 ALONE_DECK = """* Snavel prescaler alone, from a source with the buffer's output impedance
 {header}
 .option klu
@@ -66,11 +91,11 @@ ALONE_DECK = """* Snavel prescaler alone, from a source with the buffer's output
 .include {stdcell}
 
 Vddp vddp 0 {{vdd}}
-Vcm cm 0 0.62
+Vcm cm 0 {level:.4f}
 Vp sp cm sin(0 {half:.6g} {frequency:.6g})
 Vn sn cm sin(0 {minus_half:.6g} {frequency:.6g})
-Rp sp ckp 100
-Rn sn ckn 100
+Rp sp ckp {impedance:.2f}
+Rn sn ckn {impedance:.2f}
 
 Xdiv ckp ckn div4 vddp 0 prescaler
 Vddc vddc 0 {{vdd}}
@@ -99,6 +124,23 @@ class Prescaler:
         self.header = header.read_text()
         self.supply = supply()
         self.count = 0
+        self.level, self.impedance = self.buffer()
+        log(f"buffer output: {self.level:.4f} V, {self.impedance:.2f} ohm at 2.5 GHz")
+
+    def buffer(self):
+        """The buffer's output level and impedance at the corner."""
+        name = self.name("buffer")
+        path = self.folder / f"{name}.sp"
+        path.write_text(BUFFER_DECK.format(header=self.header, netlist=self.netlist))
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        found = dict(re.findall(r"(?m)^(level_v|impedance_ohm) = (\S+)$", result.stdout))
+        if result.returncode != 0 or len(found) != 2:
+            raise SystemExit(f"prescaler: the buffer's impedance run failed; see {name}.log")
+        level, impedance = float(found["level_v"]), float(found["impedance_ohm"])
+        if not (0.2 < level < self.supply and 10 < impedance < 1000):
+            raise SystemExit(f"prescaler: the buffer reads {level:g} V and {impedance:g} ohm; see {name}.log")
+        return level, impedance
 
     def name(self, stem):
         self.count += 1
@@ -127,7 +169,7 @@ class Prescaler:
         name = self.name("alone")
         what = f"{frequency / 1e9:.3f} GHz, {amplitude * 1e3:.2f} mV"
         deck = ALONE_DECK.format(header=self.header, stdcell=STDCELL, half=amplitude / 2, minus_half=-amplitude / 2,
-                                 frequency=frequency, name=name)
+                                 frequency=frequency, level=self.level, impedance=self.impedance, name=name)
         wave = self.simulate(deck, name, what)
         try:
             figures = self.judge(wave, "clock", ALONE_WINDOW, what)

@@ -6,11 +6,8 @@
 .param vtune=0.6 bit0=0 bit1=1
 .include benches/stepped.sp
 
-* rest of the prescaler, into the counter's first flop on its own supply
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* rest of the prescaler; DIV4's edges and duty are judged with the counter's flop in the prescaler bench
 Xback lq lqb div4 vddp 0 prescaler_back
-Vddc vddc 0 pwl(0 0 1n {vdd})
-Xflop fq fqn div4 fqn vddc vddc 0 sg13g2_dfrbp_1
 .ic v(xback.m2)=0 v(xback.m2b)=10m
 
 .control

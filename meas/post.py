@@ -92,8 +92,6 @@ def prescaler(wave, start, stop):
     time = wave["time"]
     figures = divider.division(time, wave["vbuf"], wave["v(div4)"], supply(), start, stop)
     print(f"div_ratio_err_ppm = {figures['ratio_error_ppm']:.2f}")
-    print(f"div_duty_min_pct = {100 * figures['duty_min']:.3f}")
-    print(f"div_duty_max_pct = {100 * figures['duty_max']:.3f}")
     print(f"p_div_mw = {supply() * vco.average(time, wave['iddp'], start, stop) * 1e3:.4f}")
 
 

@@ -3,7 +3,8 @@
 # This script generates doc/plots/tuning.png and doc/plots/tc.png from the run folders that
 # `signoff run signoff/snavel.toml` leaves in build/signoff/snavel/spec, and doc/plots/tc_corners.png
 # from the curves that `make tc-corners` records in doc/tc_corners.txt, and doc/plots/tuning_gain.png
-# from the gains that `make tuning-gain` records in doc/tuning_gain.txt. It needs numpy and matplotlib.
+# from the gains that `make tuning-gain` records in doc/tuning_gain.txt, and doc/plots/prescaler_sense.png
+# from the curves that `make prescaler-sense` records in doc/prescaler_sense.txt. It needs numpy and matplotlib.
 
 import re
 import sys
@@ -30,6 +31,8 @@ TC_CORNERS = ROOT / "doc" / "tc_corners.txt"
 GAIN_LINE = re.compile(r"^gain (\w+) vdd=([\d.]+) code=(\d): (.*) MHz/V", re.M)
 SEGMENT = re.compile(r"([\d.]+)-([\d.]+)=(-?[\d.]+)")
 TUNING_GAIN = ROOT / "doc" / "tuning_gain.txt"
+SENSE_LINE = re.compile(r"^sense (\w+) ([\d.]+) GHz: (?:([\d.]+) mV|none)", re.M)
+PRESCALER_SENSE = ROOT / "doc" / "prescaler_sense.txt"
 
 
 def tuning_curves(corner):
@@ -149,8 +152,34 @@ def plot_tuning_gain():
     print(f"wrote {PLOTS / 'tuning_gain.png'}")
 
 
+def plot_prescaler_sense():
+    curves = {}
+    for corner, frequency, amplitude in SENSE_LINE.findall(PRESCALER_SENSE.read_text()):
+        curves.setdefault(corner, []).append((float(frequency), float(amplitude) if amplitude else float("nan")))
+    if not curves:
+        raise SystemExit(f"make_plots: {PRESCALER_SENSE} holds no sensitivity line")
+
+    # one line for each corner, the input range shaded
+    figure, axes = plt.subplots(figsize=(5.6, 3.4))
+    for corner, points in curves.items():
+        frequencies, amplitudes = zip(*sorted(points))
+        axes.semilogy(frequencies, amplitudes, STYLES.get(corner, "-"), marker=".", label=corner)
+    axes.axvspan(2.05, 2.9, color="grey", alpha=0.12)
+    axes.axhline(100, color="grey", lw=0.8)
+    axes.set_xlabel("input frequency (GHz)")
+    axes.set_ylabel("smallest input that divides (mV, differential peak)", fontsize=8)
+    axes.set_title("Prescaler sensitivity, schematic, make prescaler-sense", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "prescaler_sense.png", dpi=72)
+    print(f"wrote {PLOTS / 'prescaler_sense.png'}")
+
+
 if __name__ == "__main__":
-    if "--tuning-gain" in sys.argv[1:]:
+    if "--prescaler-sense" in sys.argv[1:]:
+        plot_prescaler_sense()
+    elif "--tuning-gain" in sys.argv[1:]:
         plot_tuning_gain()
     elif "--tc-corners" in sys.argv[1:]:
         plot_tc_corners()
