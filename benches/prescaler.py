@@ -21,10 +21,11 @@ HALF_OUTPUT = 0.1
 RANGE_ENDS = [2.05e9, 2.9e9]
 ALONE_WINDOW = (16e-9, 34e-9)
 
-# smallest input that divides, by halving a ratio of amplitudes
+# smallest input that divides, in two rounds of four amplitudes each, a ratio of about 1.26 apart at the end
 SENSE_FREQUENCY = 2.9e9
 SENSE_RANGE = (0.005, 0.2)
-SENSE_STEPS = 6
+SENSE_ROUNDS = 2
+ROUND_POINTS = 4
 CURVE_FREQUENCIES = [1.6e9 + 0.2e9 * k for k in range(11)]
 
 # a slip of one cycle reads 250000 ppm; a divider that divides reads near zero
@@ -191,17 +192,21 @@ class Prescaler:
         figures = self.alone(frequency, amplitude)
         return figures is not None and figures["ratio_error_ppm"] <= DIVIDES_PPM
 
-    def sensitivity(self, frequency):
-        """Smallest amplitude that divides, found by halving the log of the range SENSE_STEPS times;
-        None where even the largest does not."""
+    def sensitivity(self, frequency, pool=None):
+        """Smallest amplitude that divides, or None where even the largest does not. Each round runs
+        ROUND_POINTS amplitudes at once, spaced evenly in log between the last bracket's ends."""
         low, high = SENSE_RANGE
-        if not self.divides(frequency, high):
-            return None
-        results = {high: True}
-        for _ in range(SENSE_STEPS):
-            middle = math.sqrt(low * high)
-            results[middle] = self.divides(frequency, middle)
-            low, high = (low, middle) if results[middle] else (middle, high)
+        results = {}
+        for _ in range(SENSE_ROUNDS):
+            points = [low * (high / low) ** (k / ROUND_POINTS) for k in range(ROUND_POINTS, 0, -1)]
+            points = [point for point in points if point not in results]
+            found = list((pool.map if pool else map)(lambda amplitude: self.divides(frequency, amplitude), points))
+            results.update(zip(points, found))
+            if not results[SENSE_RANGE[1]]:
+                return None
+            smallest = divider.smallest_dividing(results)
+            below = [amplitude for amplitude in results if amplitude < smallest]
+            low, high = (max(below), smallest) if below else (low, smallest)
         return divider.smallest_dividing(results)
 
 
@@ -226,12 +231,11 @@ def describe(figures):
 
 def figures(bench):
     with ThreadPoolExecutor(runs.JOBS) as pool:
-        sense = pool.submit(bench.sensitivity, SENSE_FREQUENCY)
         whole = [pool.submit(bench.vco, code, tune) for code, tune in VCO_SETTINGS]
         ends = [pool.submit(bench.alone, frequency, HALF_OUTPUT) for frequency in RANGE_ENDS]
+        smallest = bench.sensitivity(SENSE_FREQUENCY, pool)
         whole = [job.result() for job in whole]
         ends = [job.result() for job in ends]
-        smallest = sense.result()
     if smallest is None:
         raise vco.MeasureError(f"no division at {SENSE_FREQUENCY / 1e9:.3f} GHz even at {SENSE_RANGE[1] * 1e3:.0f} mV")
     for frequency, result in zip(RANGE_ENDS, ends):
@@ -250,7 +254,7 @@ def figures(bench):
 
 def curve(bench):
     with ThreadPoolExecutor(runs.JOBS) as pool:
-        results = list(pool.map(bench.sensitivity, CURVE_FREQUENCIES))
+        results = [bench.sensitivity(frequency, pool) for frequency in CURVE_FREQUENCIES]
     for frequency, smallest in zip(CURVE_FREQUENCIES, results):
         found = f"{smallest * 1e3:.2f} mV" if smallest is not None else f"none up to {SENSE_RANGE[1] * 1e3:.0f} mV"
         log(f"sensitivity at {frequency / 1e9:.3f} GHz: {found}")

@@ -33,15 +33,24 @@ XAN COM QN COM COM sg13_lv_pmos w=300u l=0.2u ng=120
 * moving 20 ppm in the start-up window at ss_hot on the schematic.
 XRC VT COM VSS rppd w=6u l=3u b=0
 
-* tracking bias, 0.165 V at 1.2 V rising 0.81 mV/K
-* As drawn, XRB is ten rsil segments whose ends add resistance, so the divider sits at 0.172 V
-* rising 0.84 mV/K at tt, and the extracted core's benches run that level.
+* tracking bias, 0.172 V at 1.2 V rising 0.84 mV/K at tt
+* XRB is ten rsil segments in series, as drawn, since the segments' ends add resistance and the
+* precharge replica is set to the level that they give.
 * Both edges of the PMOS valley move toward zero bias by about 0.75 mV/K as the die heats, so
 * the coupled node rises against the common node by as much. rhigh (-2300 ppm/K) over rsil
 * (+3100 ppm/K) gives that slope at 13.7 % of VDD, about 100 uA. The level sits a little high
 * for the edges' drift alone, because the tank's frequency falls faster above 79 C at ff.
 XRT VDD VQ VSS rhigh w=1u l=6.65u b=0
-XRB VQ VSS VSS rsil w=1u l=230u b=0
+XRB1 VQ VB1 VSS rsil w=1u l=23u b=0
+XRB2 VB1 VB2 VSS rsil w=1u l=23u b=0
+XRB3 VB2 VB3 VSS rsil w=1u l=23u b=0
+XRB4 VB3 VB4 VSS rsil w=1u l=23u b=0
+XRB5 VB4 VB5 VSS rsil w=1u l=23u b=0
+XRB6 VB5 VB6 VSS rsil w=1u l=23u b=0
+XRB7 VB6 VB7 VSS rsil w=1u l=23u b=0
+XRB8 VB7 VB8 VSS rsil w=1u l=23u b=0
+XRB9 VB8 VB9 VSS rsil w=1u l=23u b=0
+XRB10 VB9 VSS VSS rsil w=1u l=23u b=0
 XCQ VQ VSS cap_cmim w=20u l=20u
 
 * coupled node bias

@@ -9,10 +9,10 @@ drift with temperature, so the varactor holds its capacitance at every VT. The b
 loses capacitance as the die heats, by the amount the coil's loss pulls the frequency down. The
 frequency therefore holds within the specification's 40 ppm/C from 0 to 105 C without trimming, and
 your PLL can stay in one band as the die heats. Every MOS is sg13_lv. A differential source follower
-drives the PLL's first divider.
+drives the PLL's prescaler, which divides by 4 on its own supply.
 
-You get the pair, varactor, bank and tail as drawn cells, and the coil and the buffer as
-schematics. A Verilog-A model of the whole VCO, fitted from the extracted core, is there for your
+You get the pair, varactor, bank, tail and buffer as drawn cells, the coil as a model and the
+prescaler as a schematic (see `Prescaler`_). A Verilog-A model of the whole VCO, fitted from the extracted core, is there for your
 loop simulations (see `Using the model`_).
 
 Ports
@@ -67,8 +67,9 @@ smallest parallel resistance and would otherwise start last and settle lowest.
      - 2.950 to 2.986
      - start-up and amplitude in the lowest band, bounded by the swing row
 
-The buffer's outputs sit at about 0.62 V and must drive a load like the bench's, the clock pair
-of a CML divide-by-2 stage, AC-coupled through cap_cmim. The supply draws 4.50 mA at tt (model
+The buffer's outputs sit at about 0.62 V (0.49 V at ss_hot) with an output impedance of about
+110 ohm at 2.5 GHz, and drive the prescaler's first stage, whose clocked tails take the outputs
+through cap_cmim. The supply draws 4.50 mA at tt (model
 card of ``make model``).
 
 What the VCO needs from the PLL
@@ -378,10 +379,11 @@ and ff_hot_low (fast devices, 1.08 V, 105 C, best case). ``make crossings`` runs
 ss_cold_high (slow devices, 1.32 V, 0 C, worst case).
 
 Every figure in this datasheet names its run by one of the keys below. The extracted view is the
-pair, varactor, bank and tail as drawn by ``layout/core.py`` and extracted by Magic (capacitance
-only, fingers merged by ``layout/merge.py``), with the coil's lumped model, the buffer's
-schematic and the estimated wires between the blocks. ``signoff`` marks such figures "schematic"
-in its value tables, because the buffer has no layout.
+pair, varactor, bank, tail and buffer as drawn by ``layout/core.py`` and extracted by Magic
+(capacitance only, fingers merged by ``layout/merge.py``), with the coil's lumped model, the
+estimated wires between the blocks and the prescaler's schematic as the buffer's load. Runs
+made before the buffer was drawn (every key but S, SB, PR and PS) had the buffer's schematic and
+a divider input pair as its load, and ``signoff`` marked their figures "schematic".
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +400,13 @@ in its value tables, because the buffer has no layout.
    * - SB
      - ``signoff run signoff/CELL.toml`` for each drawn cell
      - extracted cell alone
+   * - PR
+     - ``signoff sim signoff/snavel.toml prescaler --corner CORNER``, the ``prescaler`` bench of
+       run S
+     - prescaler schematic, VCO extracted
+   * - PS
+     - ``make prescaler-sense``, recorded in ``doc/prescaler_sense.txt``
+     - prescaler schematic, source from the extracted buffer
    * - MS
      - ``signoff sim signoff/snavel.toml startup --corner ss_hot --samples 30 --schematic`` (in
        ``make test``)
@@ -1156,6 +1165,64 @@ The IP draws 5.70 mW at tt from 1.2 V with the reference current included (``sta
 settled, S). Power at the other corners is not a row, and its figures from run S are not
 recorded. At the four crossings it reads 5.18 to 6.27 mW (X).
 
+Prescaler
+---------
+
+The prescaler (``circuits/prescaler.sp``) divides the buffer's output by 4 for the PLL's ``/M``
+counter. It is two CML master-slave divide-by-2 stages with rppd loads, whose clocks drive the
+latches' tails through cap_cmim coupling and bias resistors, and a mirror-loaded pair with two
+inverters that gives DIV4 rail to rail. It has its own supply pin VDDP, so the VCO's power row
+stays the VCO's, and it biases itself from VDDP through an rppd and a diode (50 uA at 1.2 V), so
+you supply no reference. It is delivered as a schematic: its figures below are from its
+schematic, driven by the extracted VCO. The design and its attempts are in
+``doc/notes/prescaler.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CKP, CKN
+     - input
+     - the buffer's OUTP and OUTN, AC-coupled inside through 220 fF
+   * - VDDP, VSS
+     - supply
+     - 1.2 V (1.08 to 1.32 V) and ground
+   * - DIV4
+     - output
+     - the input divided by 4, CMOS rail to rail on VDDP, at most 725 MHz, for the counter's
+       first flop
+
+Each input drives two tails of 3 um by 0.13 um through the coupling capacitor, half the gate of
+the divider input pair that the VCO was first loaded with, and the first stage alone is the
+buffer's load in every bench but ``startup`` and ``prescaler``, which carry the whole prescaler.
+
+.. list-table:: Prescaler figures (``prescaler`` bench, PRESCALER_RUN)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+PRESCALER_ROWS
+
+The division is judged on the whole VCO at code 0 with VT 0.1 V and code 3 with VT 1.1 V, and on
+the prescaler alone at 2.05 and 2.9 GHz from 100 mV, half the buffer's smallest output, from a
+source at the buffer's output level through a resistor of its output impedance (both read from
+the extracted buffer at the corner, about 110 ohm). A run divides when every period of DIV4
+holds exactly four input cycles, and the error is four times DIV4's frequency against the
+input's. DIV4 drives the kit's ``sg13g2_dfrbp_1`` on its own supply, standing for the counter's
+first flop, and the edges are 10 to 90 %. The smallest input that divides at 2.9 GHz is searched in
+two rounds of four amplitudes between 5 and 200 mV, ending a ratio of about 1.26 wide.
+
+.. image:: plots/prescaler_sense.png
+
+The curve gives the smallest input that divides against the input frequency at tt, ss_hot and
+ff_cold (PS). SENSE_SUMMARY
+
 Mismatch
 --------
 
@@ -1260,9 +1327,9 @@ setting that the band-select picks at ff_wcs (code 1, VT 0.606 V) gives 39.2 ppm
 Layout
 ------
 
-The pair, varactor, bank and tail are drawn by ``layout/core.py`` from the kit's PCells, one
-cell each, with every port labelled on metal (``make layout`` writes ``build/layout``). The coil
-and the buffer stay schematic.
+The pair, varactor, bank, tail and buffer are drawn by ``layout/core.py`` from the kit's PCells,
+one cell each, with every port labelled on metal (``make layout`` writes ``build/layout``). The
+coil stays a model, and the prescaler is not drawn yet.
 
 .. list-table:: Drawn cells (SB, extracted, capacitance only)
    :header-rows: 1
@@ -1282,6 +1349,9 @@ and the buffer stay schematic.
    * - varactor
      - 32426
      - 1269.6
+   * - buffer
+     - 1102
+     - 80.5
 
 The pair is a cross-quad of two rows of 20 fingers (10 um by 0.13 um) with a dummy at each row's
 end.
@@ -1303,6 +1373,18 @@ Each B row has its n-tap apart from its strips, and the strips have their own Me
 four straps a side carry to the VSS track.
 
 .. image:: plots/layout_varactor.png
+
+The buffer mirrors its halves about the vertical axis. Each follower (8 fingers of 5 um by
+0.13 um with dummies) sits in its own 12 um by 12 um isolbox over its current sink (12 fingers
+of 8 um by 0.96 um with dummies), and a tap ring inside the isolbox ties the p-well and the
+follower's bulk to its output. The kit's KLayout deck finds both isolboxes on the schematic's
+nets, but signoff cannot compare a cell with an isolbox, so its LVS stays open in
+``signoff/pending`` and signoff's match of the simulated extraction (Magic's transistors and
+wiring with the schematic's isolboxes, ``layout/extract.py``) stands in (``doc/notes/layout_buffer.rst``).
+Each output carries 19.7 fF of extracted wiring, against the 10 fF that the schematic estimated
+for the route to the divider. That route is not drawn, so no netlist carries it now.
+
+.. image:: plots/layout_buffer.png
 
 Extraction adds about 0.2 pF a side to the tank (the varactor 86 fF, of which its coupling
 plates give 61 fF to ground, the bank 73 fF, mostly its fixed part's 63 fF to its gate, and the

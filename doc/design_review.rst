@@ -386,6 +386,27 @@ since been drawn; the datasheet gives the extracted figures.
        and three temperatures and compares it with the fit's own equation. Planted as
        ``tests/faults/model_kelvin_step.patch``.
      - ``make check-model`` and its fault entry in ``signoff/snavel.toml``
+   * - F29
+     - A CML latch with a tail under its clock pair does not fit in 1.08 V. At ss_cold a 4 um
+       sg13_lv NMOS needs 0.69 V of gate drive at 100 uA, and tail, clock pair, data pair and half
+       the swing need about 1.02 V, while the second stage's clock pair would need its gates about
+       0.2 V below the first stage's outputs.
+     - S
+     - The clock drives each latch's two tails directly (two devices high), and both stages are
+       AC-coupled through cap_cmim with bias resistors from a diode on VDDP. The first cut's
+       latches did not regenerate, and the next self-oscillated at 3.5 GHz; the hold pair twice
+       the track pair's width sets the free-running output at 1.20 to 1.50 GHz over the corners
+       (design note "Prescaler").
+     - ``prescaler_ratio``, ``prescaler_sense`` and the duty and edge rows of the ``prescaler``
+       bench at every corner, ``make prescaler-sense``
+   * - F30
+     - A simulated latch can sit balanced for good, since nothing breaks its symmetry, and the
+       prescaler's coupling networks settle with about 2.5 ns from the start, which read as 500
+       to 670 ppm of division error in a window from 10 ns.
+     - M
+     - Each bench that carries the prescaler starts its master latches apart with an ``.ic``, as
+       noise would in silicon, and the ``prescaler`` bench's windows open at 16 ns.
+     - ``prescaler`` bench, ``div_ratio_err_ppm`` of ``startup``
    * - DR25
      - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
        from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that
@@ -538,10 +559,11 @@ since been drawn; the datasheet gives the extracted figures.
        The hold figure at three supplies on seven corners would take about 315 CPU-minutes.
      - M
      - The ``hold`` bench runs 40 powered runs a corner (about 6.4 CPU-minutes) at tt, ss_hot and
-       ff_cold in CI, and at the crossings by ``make hold``. The ``chain`` bench and the
-       prescaler's full load in ``startup`` come with the divider and the search.
-     - CI's time on a clean clone (README); the chain is not built yet, pending: ``prescaler``,
-       ``band_search``
+       ff_cold in CI, and at the crossings by ``make hold``. The whole prescaler runs only in
+       ``startup`` and in the ``prescaler`` bench (about 2.2 CPU-minutes a corner), and its
+       first stage alone loads the buffer elsewhere. The ``chain`` bench comes with the search.
+     - CI's time on a clean clone (README), ``prescaler`` bench at every corner and in ``make
+       crossings``; the chain is not built yet, pending: ``band_search``
    * - DR38
      - Start-up at the weakest setting loses its seed to the precharge. At ss_hot, code 3 with VT
        1.1 V, PC fell slowly to 10 % of VDD at 18.1 ns, the tank sat under 0.1 mV until 24 ns and

@@ -82,8 +82,8 @@ Gain
 ----
 
 The ``buffer_gain`` testbench drives INP and INN at the tank's common mode (VDD, the coil's centre
-tap) with a differential AC source, loads OUTP and OUTN with the divider input stand-in
-(``benches/divload.sp``) and biases VB from the tail's diode, three 12-unit devices in series fed
+tap) with a differential AC source, loads OUTP and OUTN with the prescaler's first stage
+(``prescaler_front`` of ``circuits/prescaler.sp``) and biases VB from the tail's diode, three 12-unit devices in series fed
 by 250 uA. It prints the differential gain at 2.9 GHz and each follower's DC current, which is half
 of the buffer's supply current since the two are matched.
 
@@ -95,7 +95,10 @@ ss_hot   0.809            0.824             0.77 mA
 ff_cold  0.849            0.860             0.87 mA
 =======  ===============  ================  ============
 
-The schematic column has no wire loads. The row asks for at least 0.75, so the buffer loses at most
+The schematic column has no wire loads. These figures were taken into the divider input pair that
+loaded the buffer before the prescaler was built. Into the prescaler's first stage, whose two
+inputs each drive two 3 um tails, the extracted buffer gives 0.847, 0.820 and 0.860 at tt, ss_hot
+and ff_cold (``signoff run signoff/buffer.toml`` in ``make test``). The row asks for at least 0.75, so the buffer loses at most
 2.5 dB of the tank's swing on its way to the divider.
 
 ``signoff run signoff/buffer.toml`` gives an area of 1102 um^2 (``buffer.area_um2``) and 80.5 fF of

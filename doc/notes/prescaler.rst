@@ -59,8 +59,9 @@ The ``prescaler`` bench (``benches/prescaler.py``) runs the whole VCO with the p
 prescaler alone from a source with the buffer's output impedance (100 ohm at 0.62 V, from an
 ``.ac`` of the buffer at tt) at 2.05 and 2.9 GHz with 100 mV, half the buffer's smallest output.
 DIV4 drives the kit's ``sg13g2_dfrbp_1`` on its own supply, standing for the counter's first
-flop. The smallest input that divides at 2.9 GHz is found by halving the ratio between 5 and
-200 mV six times. A run divides when every period of DIV4 holds exactly four input cycles and
+flop. The smallest input that divides at 2.9 GHz is searched in two rounds of four amplitudes,
+the first spaced evenly in log from 12.6 to 200 mV, the second inside the bracket that the first
+leaves, which ends a ratio of about 1.26 wide. A run divides when every period of DIV4 holds exactly four input cycles and
 four times its frequency is within 1000 ppm of the input's. The prescaler is simulated from its
 schematic, the VCO from its extraction.
 

@@ -7,7 +7,8 @@ the tank and biased from a divider that follows the PMOS's own drift with temper
 its capacitance at every VT, and a fixed PMOS held in strong inversion loses capacitance as the die
 heats, against a coil whose loss pulls the frequency down. Four overlapping sub-bands, selected by
 two bit pins, and a tuning voltage of 0.1 to 1.1 V cover 2.3 to 2.7 GHz, with the frequency falling
-as VT rises. A differential source follower drives the PLL's first divider.
+as VT rises. A differential source follower drives the PLL's prescaler, two CML divide-by-2
+stages and a converter to CMOS on their own supply VDDP, which give DIV4 for the PLL's counter.
 
 ```
              VDD
@@ -24,14 +25,18 @@ as VT rises. A differential source follower drives the PLL's first divider.
         |     |
         |   tail <--- IREF, B0 B1  cascoded mirror, rppd/cap_cmim filter, 10:1 (12:1 at code 3)
         |     |  \--- VB --------> buffer current sinks (3:1 each)
-        +-- buffer --+--> OUTP OUTN --> divider input pair (testbench load)
+        +-- buffer --+--> OUTP OUTN
+                            |
+                       prescaler           CML /2, CML /2, CML to CMOS, on VDDP (schematic)
+                            |
+                            +--> DIV4      f/4, CMOS, to the PLL's /M counter
 ```
 
 ## Results
 
 Every figure is from `signoff run signoff/snavel.toml` on the extracted core (pair, varactor,
-bank and tail drawn by `layout/core.py` and extracted by Magic with capacitance only; coil,
-buffer and the wires between the blocks as schematic models), at the corners tt (1.2 V, 27 C),
+bank, tail and buffer drawn by `layout/core.py` and extracted by Magic with capacitance only; the
+coil and the wires between the blocks as models, the prescaler as a schematic), at the corners tt (1.2 V, 27 C),
 ss_hot (1.08 V, 105 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), and from `signoff run
 signoff/crossings.toml` at the passive crossings ss_bcs and ff_wcs (1.2 V, 27 C, resistors and
 capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The worst figure over those corners is given with its corner.
@@ -68,6 +73,7 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | tail | 2681 um2 | 346.3 fF | tail current at code 2, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
 | bank | 6251 um2 | 360.9 fF | Q a side with both bits on, at least 40 at tt | 47.3 |
 | varactor | 33603 um2 | 1284.0 fF | smallest Q a side over VT, at least 40 | 907 at ss_hot |
+| buffer | 1102 um2 | 80.5 fF | differential gain at 2.9 GHz into the prescaler's first stage, at least 0.75 | BUFFER_GAIN |
 
 The stretch TC of 15 ppm/C is met at tt (2.7 ppm/C, code 1 at VT 0.708 V) but not at ss_hot or
 ff_cold (17.0 and 21.5 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every corner
@@ -96,7 +102,9 @@ most (`make iref-tc`), and a tuning gain of -32 to -472 MHz/V (`make tuning-gain
 | VT | input | tuning voltage, 0.1 to 1.1 V, draws no DC current; the frequency falls as VT rises |
 | B0, B1 | input | band bits, logic levels at VDD or VSS (code = 2 B1 + B0, code 3 is the lowest band) |
 | IREF | input | 250 uA reference current sunk into the IP |
-| OUTP, OUTN | output | buffered differential output, about 0.6 V DC, for a CML divider's clock pair |
+| OUTP, OUTN | output | buffered differential output, about 0.6 V DC, to the prescaler |
+| VDDP | supply | the prescaler's 1.2 V (1.08 to 1.32 V), from which it biases itself |
+| DIV4 | output | the output divided by 4, CMOS on VDDP, for the PLL's `/M` counter |
 
 ## Using it
 
@@ -108,7 +116,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg
 | ngspice 45 | every simulation, with the kit's OSDI models |
 | OpenVAF | compiles the Verilog-A model (`model/snavel_vco.va`) for ngspice |
 | KLayout | draws the core with the kit's PCells (`make layout`), and runs the kit's DRC under `signoff` |
-| Magic and Netgen | extraction and LVS under `signoff` |
+| Magic and Netgen | extraction and LVS under `signoff`, and the buffer's extraction (`layout/extract.py`, Magic alone) |
 | Python 3 with its `venv` module | the measurement routine in `meas/`, the command benches and their tests |
 | GNU Make 4.3 or later | the targets below |
 
@@ -118,9 +126,11 @@ Python environment in `build/venv` with the pinned numpy, pytest and matplotlib 
 the cells and extracts them, which takes about two minutes. Later runs reuse all three until
 `requirements.txt`, `layout/core.py` or a cell's netlist changes, and `make clean` removes them.
 
-`make layout` draws the pair, varactor, bank and tail into `build/layout/`, and `make extract`
-extracts each with Magic (capacitance only) and merges its fingers into multi-finger devices for
-the whole-VCO benches. `make sim` simulates the whole VCO at the typical corner and prints its
+`make layout` draws the pair, varactor, bank, tail and buffer into `build/layout/`, and `make
+extract` extracts each with Magic (capacitance only) and merges its fingers into multi-finger
+devices for the whole-VCO benches. Magic has no isolbox device and `signoff extract` refuses a
+cell that holds one, so the buffer is extracted by `layout/extract.py`, which runs Magic on the
+flattened cell and adds the schematic's two isolboxes. `make sim` simulates the whole VCO at the typical corner and prints its
 frequency (`f_ghz`), the buffer's smallest differential peak (`vbuf_mv`) and the tank's
 (`vtank_mv`), the start-up time and the supply power. `make test` runs the routine's and the
 model fit's tests and `make check-model`, extracts the core, prints the open items and then runs, all at once, `signoff run` on each drawn
@@ -140,7 +150,9 @@ and three temperatures. The datasheet's section on the model says how you load i
 
 Longer runs are make targets whose results are recorded in `doc/`: `make mc` runs 200 mismatch
 samples of the start-up bench at ss_hot on the schematic at one setting (`MC_SETTING`, by default
-code 1 with VT 1.1 V, the smallest peak of the `startup_settings` bench), `make crossings` runs every bench that
+code 1 with VT 1.1 V, the smallest peak of the `startup_settings` bench), `make prescaler-sense`
+records the prescaler's smallest dividing input from 1.6 to 3.6 GHz at tt, ss_hot and ff_cold and
+plots it, `make crossings` runs every bench that
 judges a row, the drawn blocks' own benches included, at the crossings of the ranges (slow
 devices with the smallest cap_cmim, fast with the largest, fast and hot at 1.08 V, slow and cold
 at 1.32 V), `make supply` runs the TC at 1.08 and 1.32 V and the DC pushing at tt and then the
@@ -156,12 +168,12 @@ and `make layout-plots` the pictures of the drawn cells.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, and `vco` (with `vco_core`) |
-| `benches/` | ngspice decks (the drawn blocks' `pair_gm`, `tail_iout`, `bank_q` and `varactor_q` among them), the `tc` command bench (with `tc_single` and `tc_window`), the `model` command bench (`model_fit.py`), their shared powered runs (`runs.py`), the divider load, the PMOS C-V map and the scripts of `make mc` and `make supply` |
-| `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) |
+| `circuits/` | one block a file: `coil`, `pair`, `varactor`, `bank`, `tail`, `buffer`, `prescaler` (with its first stage, `prescaler_front`, as the buffer's load), and `vco` (with `vco_core`) |
+| `benches/` | ngspice decks (the drawn blocks' `pair_gm`, `tail_iout`, `bank_q` and `varactor_q` among them), the `tc` command bench (with `tc_single` and `tc_window`), the `model` command bench (`model_fit.py`), their shared powered runs (`runs.py`), the `prescaler` command bench, the PMOS C-V map and the scripts of `make mc` and `make supply` |
+| `meas/` | the measurement routine (frequency, cycle peaks, start-up time, power, box TC, Leeson) and the prescaler's division, duty and edges (`divider.py`) |
 | `model/` | the Verilog-A model and its least-squares fit (`fit.py`) |
 | `tests/` | the routine's and the fit's tests, `check_model.py` (`make check-model`), their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (a cross-coupling slip in the pair, crossed band bits at the bank, a missing via in the pair's layout, and a temperature step in kelvin in the model) |
-| `layout/` | `core.py`, which draws the four cells, `merge.py`, which merges the extracted fingers, and `plot.py` for the cell pictures |
+| `layout/` | `core.py`, which draws the five cells, `extract.py`, which extracts the buffer, `merge.py`, which merges the extracted fingers, and `plot.py` for the cell pictures |
 | `signoff/` | `snavel.toml`, the locked `snavel.limits.toml`, `crossings.toml` for the passive crossings and ff_hot_low, one configuration for each drawn cell, and `pending` |
 | `doc/` | the datasheet, the design review, design notes and plots |
 
