@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -131,13 +130,14 @@ class Prescaler:
     def buffer(self):
         """The buffer's output level and impedance at the corner."""
         name = self.name("buffer")
-        path = self.folder / f"{name}.sp"
-        path.write_text(BUFFER_DECK.format(header=self.header, netlist=self.netlist))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        found = dict(re.findall(r"(?m)^(level_v|impedance_ohm) = (\S+)$", result.stdout))
-        if result.returncode != 0 or len(found) != 2:
-            raise SystemExit(f"prescaler: the buffer's impedance run failed; see {name}.log")
+        try:
+            output = runs.simulate(self.folder, name, BUFFER_DECK.format(header=self.header, netlist=self.netlist),
+                                   "the buffer's impedance")
+        except vco.MeasureError as error:
+            raise SystemExit(f"prescaler: {error}")
+        found = dict(re.findall(r"(?m)^(level_v|impedance_ohm) = (\S+)$", output))
+        if len(found) != 2:
+            raise SystemExit(f"prescaler: the buffer's impedance run printed no level or impedance; see {name}.log")
         level, impedance = float(found["level_v"]), float(found["impedance_ohm"])
         if not (0.2 < level < self.supply and 10 < impedance < 1000):
             raise SystemExit(f"prescaler: the buffer reads {level:g} V and {impedance:g} ohm; see {name}.log")
@@ -148,12 +148,7 @@ class Prescaler:
         return f"{stem}{self.count:02d}"
 
     def simulate(self, deck, name, what):
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", result.stdout + result.stderr):
-            raise vco.MeasureError(f"ngspice failed on {name} ({what}); see {name}.log")
+        runs.simulate(self.folder, name, deck, what)
         return vco.load(self.folder / f"{name}.dat")
 
     def vco(self, code, tune):

@@ -81,6 +81,18 @@ def environment(bench):
         raise SystemExit(f"{bench}: {error.args[0]} is not set; run this bench through signoff")
 
 
+def simulate(folder, name, deck, what):
+    """Run one deck in the bench's folder and return ngspice's output, failing on any error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", output):
+        raise vco.MeasureError(f"ngspice failed on {name} ({what}); see {name}.log")
+    return output
+
+
 class PoweredRuns:
     """Settled frequency and output figures of (code, VT, temperature) settings, each simulated once."""
 
@@ -125,12 +137,7 @@ class PoweredRuns:
         deck = DECK.format(header=self.header, temperature=temperature, netlist=self.netlist, tune=f"{tune:.6f}",
                            bit0=code % 2, bit1=code // 2, single=self.single, name=name,
                            bias_nodes=self.bias_nodes, bias=self.bias, iref=iref_line(self.iref_tc, temperature))
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|aborted", result.stdout + result.stderr):
-            raise vco.MeasureError(f"ngspice failed on {name} (code {code}, VT {tune:.4f} V, {temperature} C); see {name}.log")
+        simulate(self.folder, name, deck, f"code {code}, VT {tune:.4f} V, {temperature} C")
         where = f"{name} (code {code}, VT {tune:.4f} V, {temperature} C)"
         try:
             figures = settled(vco.load(self.folder / f"{name}.dat"), current)

@@ -481,10 +481,10 @@ cell is a corner at which the row is not judged.
      - Run
    * - Frequency at the nominal setting (code 2, VT 0.6 V), GHz (``function_tt``, ``function``)
      - 2.3 to 2.7
-     - 2.421
-     - 2.394
-     - 2.401
-     - 2.449
+     - 2.414
+     - 2.388
+     - 2.395
+     - 2.441
      - S
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, mV
        (``startup``)
@@ -497,72 +497,72 @@ cell is a corner at which the row is not judged.
    * - Same, every one of 30 mismatch seeds, smallest, mV (``startup_mismatch``)
      - at least 180
      -
-     - 275 (S), 263 (MS)
+     - 275 (S), 265 (MS)
      -
      -
      - S, MS
    * - Tank swing, single-ended peak, any band, mV (``swing``)
      - at most 300
-     - 247
-     - 210
-     - 277
-     - 280
-     - SS
+     - 249
+     - 212
+     - 279
+     - 282
+     - S
    * - Largest MOS gate or drain voltage, V (``stress``)
      - at most 1.65
      - 1.42
      - 1.27
      - 1.33
      - 1.54
-     - SS
+     - S
    * - Lowest frequency (code 3, VT 1.1 V), GHz (``cover_low``)
      - at most 2.3
-     - 2.182
-     - 2.149
-     - 2.149
-     - 2.223
+     - 2.173
+     - 2.140
+     - 2.140
+     - 2.212
      - S
    * - Highest frequency (code 0, VT 0.1 V), GHz (``cover_high``)
      - at least 2.7
-     - 2.753
-     - 2.759
-     - 2.759
-     - 2.754
+     - 2.762
+     - 2.767
+     - 2.767
+     - 2.763
      - S
    * - Smallest sub-band overlap, MHz (``cover_overlap``)
      - at least 1
-     - 88.7
-     - 77.6
-     - 85.3
-     - 92.5
+     - 110.2
+     - 98.6
+     - 107.3
+     - 113.3
      - S
    * - Frequency TC at the setting nearest 2.5 GHz, 0 to 105 C, 1.2 V, ppm/C (``tc``)
      - at most 40
-     - 7.5
-     - 21.5
+     - 2.5
+     - 17.1
      -
-     - 10.8
-     - SS
+     - 21.4
+     - S
    * - Same, stretch (``tc_stretch``)
      - at most 15
-     - 7.5
-     - 21.5, missed
+     - 2.5
+     - 17.1, missed
      -
-     - 10.8
-     - SS
+     - 21.4, missed
+     - S
    * - Phase noise at 1 MHz, nominal setting, estimate, dBc/Hz (``phase_noise``)
      - at most -110
+     - -115.4
+     - -112.6
      - -116.4
-     - -113.2
-     - -117.3
-     - -117.5
+     - -116.2
      - S
    * - Same, stretch (``phase_noise_stretch``)
      - at most -118
+     - -115.4, missed
+     - -112.6, missed
      - -116.4, missed
-     - -113.2, missed
-     - -117.3, missed
-     - -117.5, missed
+     - -116.2, missed
      - S
    * - Supply power, reference included, mW (``power``)
      - at most 9.6
@@ -573,21 +573,21 @@ cell is a corner at which the row is not judged.
      - S
    * - Model frequency error against the extracted core, % (``model``)
      - at most 0.5
-     - 0.086
-     - 0.057
-     - 0.047
-     - 0.125
-     - M
+     - 0.211
+     - 0.152
+     - 0.127
+     - 0.264
+     - S
    * - Tail filter time constant, ns (``tail_tau``)
      - at most 5
-     - 3.00
-     - 3.67
-     - 2.87
-     - 2.81
-     - SS
+     - 3.03
+     - 3.70
+     - 2.89
+     - 2.84
+     - S
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
-     - 74.8
+     - 66.6
      - 59.6 (TC)
      -
      - 79.5 (TC)
@@ -608,44 +608,65 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
    * - Smallest fall of frequency between adjacent VT points of the ``tuning`` bench (eight from
        0.1 to 1.1 V), every code, MHz (``tuning_monotonic``)
      - at least 0
-     - 3.21
-     - 3.20
-     - 3.21
-     - 3.22
+     - 2.95
+     - 2.85
+     - 3.00
+     - 2.97
      - S
    * - Worst TC of code 2 at VT 0.35, 0.6 and 0.85 V, 1.2 V, ppm/C (``tc_window``)
      - at most 40
-     - 17.5 (15.5, 17.5, 10.9)
+     - 13.8
      -
      -
      -
      - S
    * - The model's smallest fall from one code to the next at the same VT, MHz (``band_order``)
      - at least 0
-     - 87.7
-     - 95.1, not judged
-     - 93.7, not judged
-     - 81.4, not judged
-     - M
+     - 83.4
+     -
+     -
+     -
+     - S
    * - Buffer output, smallest differential peak from 50 ns after a 1 ns supply step, every code
        at VT 0.1 and 1.1 V, mV (``startup_settings``)
      - at least 200
-     - 309.1
-     - 237.6
-     - 338.8
-     - 337.3
-     - ST
+     - 306.9
+     - 235.5
+     - 335.9
+     - 334.7
+     - S
    * - Latest start over the same settings, the time from which every cycle holds 200 mV, ns
        (``startup_settings_time``)
      - at most 50
      - 16.2
-     - 23.6
+     - 24.1
      - 17.3
      - 13.5
-     - ST
+     - S
+   * - Smallest hold overlap of adjacent bands, MHz (``hold_overlap``)
+     - at least 15
+     - 73.7
+     - 28.2
+     -
+     - 97.7
+     - S
+   * - Lowest and highest frequency of the hold ranges' union, GHz (``hold_low``, ``hold_high``)
+     - at most 2.295, at least 2.705
+     - 2.198, 2.756
+     - 2.201, 2.762
+     -
+     - 2.220, 2.759
+     - S
+   * - The prescaler's rows
+     - see `Prescaler`_
+     -
+     -
+     -
+     -
+     - S
 
-Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.8, 20.4, 16.1 and
-12.7 ns at tt, ss_hot, ss_cold and ff_cold (SS). Over every code at both ends of VT, code 1 with
+Start-up time to 200 mV at the buffer at the nominal setting, not a row, is 14.9, 20.5, 16.6 and
+12.7 ns at tt, ss_hot, ss_cold and ff_cold (S). Over every code at both ends of VT, code 1 with
 VT 1.1 V gives the smallest peak at every corner and crossing, and code 1 or code 2 with VT 1.1 V
 starts last (ST). On the schematic the latest start is 26.4 ns at ss_hot (code 2, VT 1.1 V) and
 the smallest peak 217.1 mV there (code 1, VT 1.1 V), with 14.3 to 18.0 ns at tt, ss_cold and
@@ -882,8 +903,9 @@ with heat at both edges of its depletion valley (``doc/notes/varactor_tc.rst`` a
 0.75 mV/K, so the varactor's coupled nodes are biased from an rhigh over rsil divider against the
 common node. As drawn it sits at 14.3 % of VDD (0.172 V at 1.2 V and 27 C) and rises 0.84 mV/K at
 tt, with 0.193 V and 0.92 mV/K at resistors bcs and 0.158 V and 0.79 mV/K at wcs (run DV, the
-slope from 0 to 105 C). The schematic's divider gives 13.7 % (0.165 V and 0.81 mV/K at tt, DV), because the drawn rsil leg is ten segments in series and each segment adds
-the resistance of its own ends. Every figure in this datasheet that is marked extracted comes
+slope from 0 to 105 C). The schematic's divider gave 13.7 % (0.165 V and 0.81 mV/K at tt, DV) while it held the rsil
+leg as one device, because the drawn leg is ten segments in series and each segment adds the
+resistance of its own ends. The schematic now holds the ten segments as drawn. Every figure in this datasheet that is marked extracted comes
 from the drawn divider. The slope sits a little
 above the edges' drift, because at fast devices the frequency falls faster above 79 C. The coil's
 share is carried by the bank's fixed part, a PMOS of 700 um a side in strong inversion. Its gate
@@ -1198,7 +1220,7 @@ Each input drives two tails of 3 um by 0.13 um through the coupling capacitor, h
 the divider input pair that the VCO was first loaded with, and the first stage alone is the
 buffer's load in every bench but ``startup`` and ``prescaler``, which carry the whole prescaler.
 
-.. list-table:: Prescaler figures (``prescaler`` bench, PRESCALER_RUN)
+.. list-table:: Prescaler figures (``prescaler`` bench, S)
    :header-rows: 1
 
    * - Figure
@@ -1207,12 +1229,48 @@ buffer's load in every bench but ``startup`` and ``prescaler``, which carry the 
      - ss_hot
      - ss_cold
      - ff_cold
-PRESCALER_ROWS
+   * - Division error, ppm (``prescaler_ratio``)
+     - at most 1000
+     - 34.1
+     - 111.3
+     - 105.2
+     - 5.6
+   * - Smallest input that divides at 2.9 GHz, differential peak, mV (``prescaler_sense``)
+     - at most 100
+     - 15.8
+     - 63.2
+     - 50.2
+     - 6.3
+   * - Power from VDDP, mW (``prescaler_power``)
+     - at most 2.5
+     - 0.99
+     - 0.57 (not judged)
+     - 0.62 (not judged)
+     - 1.53 (not judged)
+   * - DIV4 duty cycle, %, shortest and longest (``prescaler_duty_low``, ``prescaler_duty_high``)
+     - 45 to 55
+     - 51.3 to 51.9
+     - 51.2 to 51.9
+     - 50.8 to 51.6
+     - 51.1 to 51.7
+   * - DIV4 slowest 10 to 90 % edge, ps (``prescaler_edge``)
+     - at most 150
+     - 32.6
+     - 48.8
+     - 45.1
+     - 24.8
+   * - Input frequency at code 3 with VT 1.1 V and code 0 with VT 0.1 V, GHz (not a row)
+     - none
+     - 2.174, 2.762
+     - 2.140, 2.767
+     - 2.141, 2.768
+     - 2.213, 2.765
 
 The division is judged on the whole VCO at code 0 with VT 0.1 V and code 3 with VT 1.1 V, and on
 the prescaler alone at 2.05 and 2.9 GHz from 100 mV, half the buffer's smallest output, from a
-source at the buffer's output level through a resistor of its output impedance (both read from
-the extracted buffer at the corner, about 110 ohm). A run divides when every period of DIV4
+source at the buffer's output level through a resistor of the magnitude of its output impedance
+at 2.5 GHz, both read from the extracted buffer at the corner (0.62 V and 99 ohm at tt, 0.49 V
+and 111 ohm at ss_hot, 0.44 V and 98 ohm at ss_cold, 0.77 V and 93 ohm at ff_cold). A run divides when every period of DIV4
 holds exactly four input cycles, and the error is four times DIV4's frequency against the
 input's. DIV4 drives the kit's ``sg13g2_dfrbp_1`` on its own supply, standing for the counter's
 first flop, and the edges are 10 to 90 %. The smallest input that divides at 2.9 GHz is searched in
@@ -1221,7 +1279,20 @@ two rounds of four amplitudes between 5 and 200 mV, ending a ratio of about 1.26
 .. image:: plots/prescaler_sense.png
 
 The curve gives the smallest input that divides against the input frequency at tt, ss_hot and
-ff_cold (PS). SENSE_SUMMARY
+ff_cold (PS). Over the input range of 2.05 to 2.9 GHz it needs at most 39.8, 50.2 and 50.2 mV
+on the 0.2 GHz grid at tt, ss_hot and ff_cold, against the 100 mV that half the buffer's smallest
+output gives. The best point moves from 2.4 GHz at ss_hot to 3.0 GHz at ff_cold with the first
+stage's free-running rate, and its depth (6.3 mV) is the search's lowest step, not a measured
+floor.
+
+In the ``startup`` bench the whole prescaler divides the output from 50 to 70 ns after the supply
+step with an error of 0.06, 1.20, 0.54 and 0.10 ppm, and draws 0.97, 0.54, 0.60 and 1.53 mW from
+VDDP, at tt, ss_hot, ss_cold and ff_cold (S).
+
+At the crossings (``signoff sim benches/crossings.toml prescaler --corner CORNER --samples 0``,
+run once outside ``make crossings``) the prescaler divides with an error of at most 88.9 ppm
+(ff_wcs), needs 7.9, 31.6, 6.3 and 25.1 mV at 2.9 GHz, draws 0.83 to 1.17 mW and gives a duty
+of 51.0 to 52.2 % with edges of at most 35.4 ps, at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 Mismatch
 --------

@@ -407,6 +407,18 @@ since been drawn; the datasheet gives the extracted figures.
      - Each bench that carries the prescaler starts its master latches apart with an ``.ic``, as
        noise would in silicon, and the ``prescaler`` bench's windows open at 16 ns.
      - ``prescaler`` bench, ``div_ratio_err_ppm`` of ``startup``
+   * - F31
+     - The schematic's bias divider held its rsil leg as one device, which sits 7 mV under the
+       drawn ten segments, while the precharge replica is set to the drawn level. The coupled
+       nodes then relaxed through microseconds in the start-up window, and one of the 30
+       schematic mismatch samples at ss_hot moved 20.2 ppm between the window's halves, past the
+       routine's 20 ppm, so the row gave no value.
+     - S
+     - The schematic writes the leg as its ten drawn segments. The nominal setting at ss_hot
+       moves 2.2 ppm on the schematic, against 10.0 ppm before (design note "Start-up away from
+       the nominal setting").
+     - ``startup_mismatch`` on the schematic in ``make test``; ``make mc`` not run since, pending:
+       ``mc_setting``
    * - DR25
      - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
        from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that

@@ -65,22 +65,27 @@ leaves, which ends a ratio of about 1.26 wide. A run divides when every period o
 four times its frequency is within 1000 ppm of the input's. The prescaler is simulated from its
 schematic, the VCO from its extraction.
 
-The figures are from ``signoff sim signoff/snavel.toml prescaler --corner CORNER`` (prescaler
-schematic, VCO extracted except the buffer, before the buffer was drawn).
+The figures are from the ``prescaler`` bench in ``make test`` on a clean clone (``signoff run
+signoff/snavel.toml``, prescaler schematic, VCO extracted with the drawn buffer).
 
 =======  ==========  ==========  ======  ===========  ===========
 Corner   Error, ppm  Smallest    Power   Duty, %      Slowest
                      input, mV   mW                   edge, ps
 =======  ==========  ==========  ======  ===========  ===========
-tt       34.1        13.3        0.991   51.3 - 51.9  32.6
-ss_hot   111.8       59.6        0.570   51.2 - 51.9  48.8
-ss_cold  105.2       50.2        0.625   50.8 - 51.6  45.1
-ff_cold  5.6         5.9         1.532   51.1 - 51.7  24.8
+tt       34.1        15.8        0.989   51.3 - 51.9  32.6
+ss_hot   111.3       63.2        0.569   51.2 - 51.9  48.8
+ss_cold  105.2       50.2        0.623   50.8 - 51.6  45.1
+ff_cold  5.6         6.3         1.529   51.1 - 51.7  24.8
 =======  ==========  ==========  ======  ===========  ===========
+
+At the crossings (``signoff sim benches/crossings.toml prescaler --corner CORNER --samples 0``,
+run once outside ``make crossings``) the prescaler divided with an error of at most 88.9 ppm
+(ff_wcs), needs 7.9, 31.6, 6.3 and 25.1 mV at 2.9 GHz, draws 0.83 to 1.17 mW and gives a duty
+of 51.0 to 52.2 % with edges of at most 35.4 ps, at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
 
 The sensitivity curve against frequency at tt, ss_hot and ff_cold is recorded by ``make
 prescaler-sense`` in ``doc/prescaler_sense.txt`` and plotted in the datasheet.
 
 The ``startup`` bench also carries the whole prescaler, without the flop, and prints the error of
-the division from 50 to 70 ns (``div_ratio_err_ppm``, 0.50 ppm at tt and 1.20 ppm at ss_hot) and
+the division from 50 to 70 ns (``div_ratio_err_ppm``, 0.06 ppm at tt and 1.20 ppm at ss_hot in ``make test``) and
 VDDP's power.

@@ -313,9 +313,17 @@ smallest peak 217.1 mV at ss_hot (code 1, VT 1.1 V).
 
 The coupled nodes' error is largest at VT 1.1 V and at the fast corners, where it reaches 5.7
 mV at ff_hot_low. The replica's trim centres it at ss_hot, where the budget applies. On the
-schematic the divider has no contact resistance in its ten rsil segments and sits 7 mV lower,
-so the error there is 5.9 mV at ss_hot and up to 18.6 mV at ff_cold. Neither moves VT or the
+schematic the divider had no contact resistance in its ten rsil segments and sat 7 mV lower,
+so the error there was 5.9 mV at ss_hot and up to 18.6 mV at ff_cold. Neither moves VT or the
 coupled nodes in the measurement window by more than the bench allows.
+
+That error relaxes through the bias resistors over microseconds, so on the schematic the
+frequency still moved in the start-up window: 10.0 ppm between the window's halves at the
+nominal setting at ss_hot, and up to 20.2 ppm over the 30 mismatch samples, where one sample
+(sample 6) passed the routine's 20 ppm and the mismatch row on the schematic gave no value in
+``make test``. The schematic now writes the divider's bottom leg as its ten drawn segments, and
+the nominal setting at ss_hot moves 2.2 ppm (``signoff sim signoff/snavel.toml startup
+--corner ss_hot --schematic --samples 0``). ``make mc`` was not run again after this change.
 
 Open: the envelope time constant
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -43,26 +43,31 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.415 GHz at tt, 2.389 to 2.442 GHz over the corners | every corner |
-| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 277.5 mV | ss_hot |
-| Same, 30 fixed mismatch seeds | at least 180 mV | 273.0 mV | ss_hot |
-| Tank swing, single-ended, any band | at most 300 mV | 282.0 mV | ff_cold |
+| Frequency at the nominal setting | 2.3 to 2.7 GHz | 2.414 GHz at tt, 2.388 to 2.441 GHz over the corners | every corner |
+| Buffer output after a 1 ns supply step, differential peak from 50 ns | at least 200 mV | 278.4 mV | ss_hot |
+| Same, 30 fixed mismatch seeds | at least 180 mV | 274.6 mV (265.4 mV on the schematic) | ss_hot |
+| Tank swing, single-ended, any band | at most 300 mV | 281.9 mV | ff_cold |
 | Largest MOS gate or drain voltage | at most 1.65 V | 1.542 V | ff_cold |
-| Lowest frequency | at most 2.3 GHz | 2.213 GHz (2.234 GHz at ss_bcs) | ff_cold |
-| Highest frequency | at least 2.7 GHz | 2.763 GHz (2.742 GHz at ff_wcs) | tt |
-| Sub-band overlap | at least 1 MHz | 98.7 MHz | ss_hot |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 21.5 ppm/C (19.9 ppm/C at ff_wcs) | ff_cold |
+| Lowest frequency | at most 2.3 GHz | 2.212 GHz (2.234 GHz at ss_bcs) | ff_cold |
+| Highest frequency | at least 2.7 GHz | 2.762 GHz (2.742 GHz at ff_wcs) | tt |
+| Sub-band overlap | at least 1 MHz | 98.6 MHz | ss_hot |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 21.4 ppm/C (19.8 ppm/C at ff_wcs) | ff_cold |
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -112.6 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
-| Tail filter time constant | at most 5 ns | 3.67 ns | ss_hot |
+| Tail filter time constant | at most 5 ns | 3.70 ns | ss_hot |
 | Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.264 % | ff_cold |
 | Tuning monotonic, eight VT points (project's own row) | every step falls | 2.85 MHz smallest fall (2.75 MHz at ss_bcs) | ss_hot |
-| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.7 ppm/C at tt; 27.7 ppm/C at ff_wcs | tt, every crossing |
+| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.8 ppm/C at tt; 27.5 ppm/C at ff_wcs | tt, every crossing |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 83.4 MHz | tt |
-| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 234.7 mV (230.7 mV at ff_hot_low) | ss_hot |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 235.5 mV (233.6 mV at ff_hot_low) | ss_hot |
 | Same, latest start (project's own row) | at most 50 ns | 24.1 ns (21.6 ns at ff_hot_low) | ss_hot |
 | Hold overlap of adjacent bands, pump window VT 0.2 V to VDD less 0.18 V, 0 to 105 C (project's own row) | at least 15 MHz | 28.2 MHz (46.9 MHz at ff_hot_low in `make hold`) | ss_hot |
-| Union of the hold ranges, lowest and highest (project's own rows) | at most 2.295 GHz, at least 2.705 GHz | 2.221 GHz at ff_cold, 2.758 GHz at tt (2.264 GHz at ss_bcs, 2.733 GHz at ff_wcs in `make hold`) | every corner |
+| Union of the hold ranges, lowest and highest (project's own rows) | at most 2.295 GHz, at least 2.705 GHz | 2.220 GHz at ff_cold, 2.756 GHz at tt (2.264 GHz at ss_bcs, 2.733 GHz at ff_wcs in `make hold`) | every corner |
+| Prescaler divides by 4, whole VCO at both ends of its range and alone at 2.05 and 2.9 GHz from 100 mV (project's own row, prescaler schematic) | at most 1000 ppm | 111.3 ppm | ss_hot |
+| Prescaler's smallest dividing input at 2.9 GHz (project's own row) | at most 100 mV | 63.2 mV | ss_hot |
+| Prescaler power from VDDP (project's own row) | at most 2.5 mW | 0.99 mW | tt |
+| DIV4 duty cycle (project's own rows) | 45 to 55 % | 50.8 to 51.9 % | every corner |
+| DIV4 slowest 10 to 90 % edge into a flop (project's own row) | at most 150 ps | 48.8 ps | ss_hot |
 
 The drawn cells, each signed off by its own configuration (`signoff run signoff/CELL.toml`: DRC,
 LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_cold):
@@ -73,18 +78,23 @@ LVS, extraction and one row of the block alone, extracted, at tt, ss_hot and ff_
 | tail | 2681 um2 | 346.3 fF | tail current at code 2, 2.425 to 2.575 mA | 2.508 to 2.532 mA |
 | bank | 6251 um2 | 360.9 fF | Q a side with both bits on, at least 40 at tt | 47.3 |
 | varactor | 33603 um2 | 1284.0 fF | smallest Q a side over VT, at least 40 | 907 at ss_hot |
-| buffer | 1102 um2 | 80.5 fF | differential gain at 2.9 GHz into the prescaler's first stage, at least 0.75 | BUFFER_GAIN |
+| buffer | 1102 um2 | 80.5 fF | differential gain at 2.9 GHz into the prescaler's first stage, at least 0.75 | 0.820 at ss_hot; LVS open (below) |
 
-The stretch TC of 15 ppm/C is met at tt (2.7 ppm/C, code 1 at VT 0.708 V) but not at ss_hot or
-ff_cold (17.0 and 21.5 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every corner
-(-112.6 dBc/Hz at ss_hot). The same tank with a single PMOS varactor and no tracking bias gives
-67.2 ppm/C at tt. The hold rows are judged at tt, ss_hot and ff_cold, since ss_cold shares ss_hot's
+The buffer's LVS is open: signoff cannot read the kit's isolbox in the schematic, so its match of
+the simulated extraction stands in (reason in `signoff/pending`), and `signoff run
+signoff/buffer.toml` ends in SIGNOFF OPEN. The prescaler is not drawn yet, so its rows are
+judged on its schematic driven by the extracted VCO, and the VCO's rows carry its first stage (or
+in `startup` the whole prescaler) as the buffer's load.
+
+The stretch TC of 15 ppm/C is met at tt (2.5 ppm/C) but not at ss_hot or ff_cold (17.1 and
+21.4 ppm/C). The stretch phase noise of -118 dBc/Hz is missed at every corner (-112.6 dBc/Hz at
+ss_hot). The same tank with a single PMOS varactor and no tracking bias gives 66.6 ppm/C at tt. The hold rows are judged at tt, ss_hot and ff_cold, since ss_cold shares ss_hot's
 process, passives and supply and the bench sets every temperature itself. The figures above are
 from `make test` on a clean clone with an empty HOME, the `make hold` figures from its record
-`doc/hold.txt`. The records of `make tc-corners`, `make supply`, `make iref-tc`, `make
-tuning-gain`, `make divider` and `make crossings` in `doc/` were made on the core before the
-band plan for the pump window and were not run again, so the datasheet's figures taken from them
-describe that core. Every open item, with its reason, is in `signoff/pending`, and `make test`
+`doc/hold.txt` (made before the buffer was drawn and the prescaler replaced its earlier load).
+The records of `make tc-corners`, `make supply`, `make iref-tc`, `make tuning-gain`, `make
+divider` and `make crossings` in `doc/` were made on the core before the band plan for the pump
+window and were not run again, so the datasheet's figures taken from them describe that core. Every open item, with its reason, is in `signoff/pending`, and `make test`
 prints it.
 
 The datasheet (`doc/datasheet.rst`, section "What the VCO needs from the PLL") gives what the rows
@@ -139,7 +149,7 @@ cell's configuration (DRC, LVS, extraction and one row of the block alone), on
 `signoff/snavel.toml` (every row of the specification on the extracted core), and the
 mismatch row's 30 samples on the schematic. The last line is the verdict of the specification's
 configuration, and only `SIGNOFF PASS` is signed off. On 8 cores, `.ci/run` (which calls `make test`) took
-25.9 minutes on a clean clone with an empty HOME, the Python environment and extraction included. `SIGNOFF OPEN` means that everything that
+32.8 minutes on a clean clone with an empty HOME, the Python environment and extraction included. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`.
 
 The Verilog-A model `model/snavel_vco.va` is fitted by the `model` bench from extracted core
