@@ -34,15 +34,12 @@ test: unit check-model $(EXTRACTED)
 # row of snavel.toml on the drawn cells' extraction, so that row's samples also run on the
 # schematic, judged by signoff sim (it exits non-zero on a missed row).
 SIGNOFF_CONFIGS = $(foreach block,$(BLOCKS),signoff/$(block).toml) $(CROSSING_CONFIG) $(CONFIG)
-# Each command bench runs this many ngspice runs at once. The machine is full while the benches
-# run side by side, but the planted faults' reruns come last, alone, and use every core.
-POWERED_JOBS ?= 8
 MISMATCH = $(SIGNOFF) sim $(CONFIG) startup --corner ss_hot --samples 30 --schematic --out build/signoff/mismatch-schematic
 signoff: $(VENV_READY) $(EXTRACTED)
 	mkdir -p build/runs
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  POWERED_JOBS=$(POWERED_JOBS) $(SIGNOFF) run $$config > build/runs/$$(basename $$config .toml).log 2>&1 & \
+	  $(SIGNOFF) run $$config > build/runs/$$(basename $$config .toml).log 2>&1 & \
 	done; \
 	$(MISMATCH) > build/runs/mismatch-schematic.log 2>&1 & \
 	for job in $(SIGNOFF_CONFIGS) mismatch; do wait -n || status=1; done; \
