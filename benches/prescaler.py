@@ -1,7 +1,7 @@
 """Prescaler figures: the whole VCO at both ends of its range, and the prescaler alone at half the buffer's smallest output"""
 
 import argparse
-import math
+import itertools
 import os
 import re
 import sys
@@ -123,7 +123,7 @@ class Prescaler:
         self.folder, header, self.netlist = runs.environment("prescaler")
         self.header = header.read_text()
         self.supply = supply()
-        self.count = 0
+        self.numbers = itertools.count(1)
         self.level, self.impedance = self.buffer()
         log(f"buffer output: {self.level:.4f} V, {self.impedance:.2f} ohm at 2.5 GHz")
 
@@ -144,8 +144,8 @@ class Prescaler:
         return level, impedance
 
     def name(self, stem):
-        self.count += 1
-        return f"{stem}{self.count:02d}"
+        # Take each number in one step, since the pool's threads name their runs at once.
+        return f"{stem}{next(self.numbers):02d}"
 
     def simulate(self, deck, name, what):
         runs.simulate(self.folder, name, deck, what)
