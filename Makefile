@@ -110,7 +110,7 @@ mc: $(VENV_READY) $(EXTRACTED)
 	  $(PYTHON) benches/mc_yield.py $(MC_OUT) --samples $(MC_SAMPLES); } | tee $(MC_RECORD)
 
 # Run every bench that judges a row at the crossings of the ranges and record the results
-CROSSING_BENCHES = pair_gm tail_iout bank_q varactor_q buffer_gain tailtau startup startup_settings swing tuning hold prescaler pn tc tc_window model
+CROSSING_BENCHES = pair_gm tail_iout bank_q varactor_q buffer_gain tailtau startup startup_settings swing band_change tuning hold prescaler pn tc tc_window model
 crossings: $(VENV_READY) $(EXTRACTED)
 	rm -rf build/signoff/crossings-log && mkdir -p build/signoff/crossings-log
 	for corner in $(CROSSINGS); do \

@@ -23,6 +23,13 @@ TUNING_SENSE = -1
 PUMP_WINDOW = (0.2, 0.9)
 IREF = 250e-6
 OFFSET = 1e6
+# Band changes of the bench, from code to code, and its bits' tolerance as a share of VDD
+BAND_CHANGES = {(3, 0), (1, 0)}
+BIT_TOLERANCE = 0.02
+# A bit's source has started to change once it moves by this much
+BIT_MOVES = 1e-3
+# Span at the end of a band change run over which the tank must oscillate and the plates rise
+RECHARGE_SPAN = 5e-9
 
 # Varactor bias resistors of the open-loop copy, by group; the drawn varactor's pieces go to the last
 VARACTOR_RESISTORS = re.compile(r"onoise_n\.xopen\.xv\.[^.]+\.nr1$")
@@ -237,6 +244,93 @@ def swing():
     print(f"stress_v = {largest_stress:.4f}")
 
 
+def band_change():
+    """Largest device voltage from a band change on, and the bits' fastest edge at the pins."""
+    instances = spice.devices(folder() / "flat.lst")
+    runs = {}
+    for path in sorted(folder().glob("band_change_*.raw")):
+        try:
+            start, end = (int(code) for code in path.stem.split("_")[2:])
+        except ValueError as error:
+            raise vco.MeasureError(f"{path.name} is not a run of the bench") from error
+        runs[start, end] = path
+    if set(runs) != BAND_CHANGES:
+        raise vco.MeasureError(f"band change runs do not match the bench's: found {sorted(runs)}")
+
+    largest, edges = 0.0, []
+    for (start, end), path in sorted(runs.items()):
+        label = f"code {start} to {end}"
+        vectors = spice.read_raw(path)
+        time = vectors["time"]
+        try:
+            change, fastest = bit_change(vectors, start, end)
+            tank = spice.node(vectors, "xdut.tp") - spice.node(vectors, "xdut.tn")
+            vco.cycle_peaks(time, tank, time[-1] - RECHARGE_SPAN, time[-1])
+            recharging(vectors, start, end)
+        except vco.MeasureError as error:
+            raise vco.MeasureError(f"{label}: {error}") from error
+        value, where = spice.stress(vectors, instances, time >= change)
+        print(f"{label} from {change * 1e9:.2f} ns: fastest edge at the pins {fastest * 1e9:.3f} ns, "
+              f"largest device voltage {value:.3f} V at {where}", file=sys.stderr)
+        largest = max(largest, value)
+        edges.append(fastest)
+    print(f"stress_v = {largest:.4f}")
+    print(f"bit_edge_ns = {min(edges) * 1e9:.3f}")
+
+
+def bit_change(vectors, start, end):
+    """Start of the change at the bits' sources, and the fastest 10 to 90 % edge of a changing bit at its pin."""
+    time, level = vectors["time"], supply()
+    first, fastest = None, np.inf
+    for bit in range(2):
+        before, after = (start >> bit) & 1, (end >> bit) & 1
+        source, pin = spice.node(vectors, f"bit{bit}"), spice.node(vectors, f"b{bit}")
+        for value, held, when in ((before, source[0], "at the start"), (after, source[-1], "at the end")):
+            if abs(held - value * level) > BIT_TOLERANCE * level:
+                raise vco.MeasureError(f"bit {bit}'s source sits at {held:.3f} V {when}, not {value * level:.3f} V")
+        if before == after:
+            continue
+        leaves = np.nonzero(np.abs(source - before * level) > BIT_MOVES)[0]
+        moved = time[max(leaves[0] - 1, 0)]
+        first = moved if first is None else min(first, moved)
+        leaves_at, arrives_at = (crosses(time, pin, share * level, moved) for share in ((0.9, 0.1) if before else (0.1, 0.9)))
+        fastest = min(fastest, arrives_at - leaves_at)
+    if first is None:
+        raise vco.MeasureError("no bit changes")
+
+    # the pins read the codes before the change and at the end
+    for code, span in ((start, (first - RECHARGE_SPAN, first)), (end, (time[-1] - RECHARGE_SPAN, time[-1]))):
+        read = sum(int(vco.average(time, spice.node(vectors, f"b{bit}"), *span) > level / 2) << bit for bit in range(2))
+        if read != code:
+            raise vco.MeasureError(f"the pins read code {read} from {span[0] * 1e9:.2f} ns, not {code}")
+    return first, fastest
+
+
+def crosses(time, signal, level, after):
+    """First time after `after` at which the signal passes level in either direction, linearly interpolated."""
+    side = signal >= level
+    index = np.nonzero((side[:-1] != side[1:]) & (time[1:] >= after))[0]
+    if len(index) == 0:
+        raise vco.MeasureError(f"the bit's pin never passes {level:.3f} V")
+    first = index[0]
+    share = (level - signal[first]) / (signal[first + 1] - signal[first])
+    return float(time[first] + share * (time[first + 1] - time[first]))
+
+
+def recharging(vectors, start, end):
+    """Fail when a released plate's lowest level still falls at the end of the run."""
+    time = vectors["time"]
+    released = [bit for bit in range(2) if (start >> bit) & 1 and not (end >> bit) & 1]
+    for bit in released:
+        for side in ("p", "n"):
+            plate = spice.node(vectors, f"xdut.xc.xk.{side}{bit}")
+            earlier = plate[vco.window(time, time[-1] - 2 * RECHARGE_SPAN, time[-1] - RECHARGE_SPAN)].min()
+            later = plate[vco.window(time, time[-1] - RECHARGE_SPAN, time[-1])].min()
+            if later <= earlier:
+                raise vco.MeasureError(f"plate {side}{bit} still falls at the end of the run, so its pull-up's "
+                                       "largest voltage may come later")
+
+
 def tuning():
     points = {}
     for path in sorted(folder().glob("tuning_*.dat")):
@@ -398,7 +492,8 @@ def flicker_corner(frequency, density):
     return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
 
 
-BENCHES = {"startup": startup, "startup_settings": startup_settings, "swing": swing, "tuning": tuning, "pn": pn}
+BENCHES = {"startup": startup, "startup_settings": startup_settings, "swing": swing, "band_change": band_change,
+           "tuning": tuning, "pn": pn}
 
 
 def main(argv, benches=None, module="meas.post"):
