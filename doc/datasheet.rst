@@ -32,7 +32,8 @@ Ports
      - tuning voltage, 0.1 to 1.1 V, with no DC current (the frequency falls as VT rises)
    * - B0, B1
      - input
-     - band bits at logic levels (VDD or VSS), code = 2 B1 + B0
+     - band bits at logic levels (VDD or VSS), code = 2 B1 + B0, each changed with an edge of
+       10 ns or slower (see `Band changes`_)
    * - IREF
      - input
      - 250 uA reference current, flowing into the pin
@@ -103,6 +104,64 @@ section named.
      - every band holds its channel from 0 to 105 C, and adjacent hold ranges overlap by 28.2 MHz
        at worst (ss_hot, ``hold`` in ``make test``) and 46.9 MHz at the crossings (``make hold``)
      - `Tuning`_
+   * - Edges of B0 and B1
+     - 10 ns or slower from VSS to VDD or back, about 8 ns from 10 to 90 % at the pin, so that no
+       MOS exceeds 1.65 V while the band changes (1.599 V at worst, ss_cold_high, BC)
+     - `Band changes`_
+
+Band changes
+~~~~~~~~~~~~
+
+While a bit is on, its pull-downs hold both of its bank plates at VSS. When it turns off, the
+plates start from VSS, the tank's swing couples onto them through the bit's cap_cmim, and a weak
+pull-up recharges them toward VDD. The pull-up's drain-to-source voltage is then VDD plus the
+plates' excursion below VSS. A fast edge adds the switch's gate charge to that excursion, so you
+must change B0 and B1 with edges of 10 ns or slower. A series resistor of 20 kohm at each pin
+does as well, even from a 100 ps logic edge.
+
+The ``band_change`` bench changes code 3 to 0 and code 1 to 0 at VT 0.1 V while the VCO runs,
+each bit ramped from its logic level through 500 ohm, and the ``band_change_stress`` row judges
+the largest gate or drain voltage of any MOS from the change on (BC, extracted core).
+
+.. list-table:: Largest device voltage from a band change on, V (BC)
+   :header-rows: 1
+
+   * - Corner
+     - 10 ns ramp
+     - 100 ps ramp
+   * - tt
+     - 1.453
+     - 1.624
+   * - ss_hot
+     - 1.313
+     - 1.428
+   * - ss_cold
+     - 1.371
+     - 1.525
+   * - ff_cold
+     - 1.559
+     - 1.692, over 1.65
+   * - ss_bcs
+     - 1.463
+     - 1.649
+   * - ff_wcs
+     - 1.444
+     - 1.586
+   * - ff_hot_low
+     - 1.283
+     - 1.370
+   * - ss_cold_high
+     - 1.599
+     - 1.777, over 1.65
+
+The 10 ns ramp gives 7.9 to 8.0 ns from 10 to 90 % at the pins. At ss_cold_high a 2, 5 and 20 ns
+ramp gives 1.636, 1.613 and 1.575 V, and a 100 ps edge through 20 kohm 1.581 V (BC). The bank's
+design note (``doc/notes/bank_plate_bias.rst``) gives the devices and the plates' excursion.
+
+The released plates recharge slowly. 40 ns after the change, bit 1's are still at 0.26 V at
+ss_cold_high, and the new code's frequency still rises with them, by 0.6 to 1.0 MHz every 5 ns
+after a change from code 3 at tt, ff_cold and ss_cold_high (BC). Let the plates settle before
+you count the frequency of a new code.
 
 Tuning
 ------
@@ -433,6 +492,13 @@ a divider input pair as its load, and ``signoff`` marked their figures "schemati
      - ``make crossings`` at ss_bcs, ff_wcs, ff_hot_low and ss_cold_high, recorded in
        ``doc/crossings.txt``
      - extracted
+   * - BC
+     - ``signoff sim signoff/snavel.toml band_change --corner tt,ss_hot,ss_cold,ff_cold -j 4
+       --samples 0`` and ``signoff sim benches/crossings.toml band_change --corner
+       ss_bcs,ff_wcs,ff_hot_low,ss_cold_high -j 4 --samples 0``, with ``--at edge=100p`` for the
+       fast ramp, and ``--at edge=2n``, ``5n``, ``20n`` and ``--at edge=100p --at rbit=20k`` at
+       ss_cold_high and ff_cold
+     - extracted
    * - DV
      - ``make divider``: operating points of the varactor alone at 0, 27 and 105 C, 1.2 V, at tt,
        ff_cold (resistors bcs) and ss_hot (wcs), recorded in ``doc/divider.txt``
@@ -657,6 +723,14 @@ The rows of the project's own configuration ``signoff/snavel.toml``:
      -
      - 2.220, 2.759
      - S
+   * - Largest MOS gate or drain voltage from a band change on, bits ramped over 10 ns, V
+       (``band_change_stress``)
+     - at most 1.65
+     - 1.453
+     - 1.313
+     - 1.371
+     - 1.559
+     - BC
    * - The prescaler's rows
      - see `Prescaler`_
      -

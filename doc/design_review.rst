@@ -419,6 +419,12 @@ since been drawn; the datasheet gives the extracted figures.
        the nominal setting").
      - ``startup_mismatch`` on the schematic in ``make test``; ``make mc`` not run since, pending:
        ``mc_setting``
+   * - F32
+     - A band change from code 1 to 0 with 100 ps edges puts 1.777 V across a plate pull-up at
+       ss_cold_high (1.692 V at ff_cold).
+     - S
+     - The bits' edges are named: 10 ns or slower, 1.599 V at worst.
+     - ``band_change_stress``; ``make crossings``
    * - DR25
      - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
        from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that

@@ -48,6 +48,7 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 | Same, 30 fixed mismatch seeds | at least 180 mV | 274.6 mV (265.4 mV on the schematic) | ss_hot |
 | Tank swing, single-ended, any band | at most 300 mV | 281.9 mV | ff_cold |
 | Largest MOS gate or drain voltage | at most 1.65 V | 1.542 V | ff_cold |
+| Same, from a band change on, code 3 and 1 to code 0 at VT 0.1 V, bits ramped over 10 ns (project's own row) | at most 1.65 V | 1.559 V (1.599 V at ss_cold_high, `signoff sim benches/crossings.toml band_change`, as `make crossings` runs it) | ff_cold |
 | Lowest frequency | at most 2.3 GHz | 2.212 GHz (2.234 GHz at ss_bcs) | ff_cold |
 | Highest frequency | at least 2.7 GHz | 2.762 GHz (2.742 GHz at ff_wcs) | tt |
 | Sub-band overlap | at least 1 MHz | 98.6 MHz | ss_hot |
@@ -110,7 +111,7 @@ most (`make iref-tc`), and a tuning gain of -32 to -472 MHz/V (`make tuning-gain
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) and ground |
 | VT | input | tuning voltage, 0.1 to 1.1 V, draws no DC current; the frequency falls as VT rises |
-| B0, B1 | input | band bits, logic levels at VDD or VSS (code = 2 B1 + B0, code 3 is the lowest band) |
+| B0, B1 | input | band bits, logic levels at VDD or VSS (code = 2 B1 + B0, code 3 is the lowest band), each changed with an edge of 10 ns or slower, under which no MOS exceeds 1.65 V while the band changes (1.599 V at worst, at ss_cold_high; a 100 ps edge gives 1.777 V there; `band_change` bench, extracted core, datasheet section "Band changes") |
 | IREF | input | 250 uA reference current sunk into the IP |
 | OUTP, OUTN | output | buffered differential output, about 0.6 V DC, to the prescaler |
 | VDDP | supply | the prescaler's 1.2 V (1.08 to 1.32 V), from which it biases itself |
