@@ -425,6 +425,12 @@ since been drawn; the datasheet gives the extracted figures.
      - S
      - The bits' edges are named: 10 ns or slower, 1.599 V at worst.
      - ``band_change_stress``; ``make crossings``
+   * - F33
+     - ``signoff/crossings.toml`` lacked the drawn buffer, so its rows ran on the buffer's
+       schematic.
+     - S
+     - The buffer's cell entry was added. Every crossing row still holds.
+     - ``signoff run signoff/crossings.toml``
    * - DR25
      - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
        from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that

@@ -125,3 +125,14 @@ Lowest sample vbuf   370.91 mV        372.75 mV
 
 The drawn buffer takes 2 mV off the buffer's peak and 0.9 MHz off the frequency, and every row of
 the bench is met as before.
+
+Crossings configuration
+-----------------------
+
+When the buffer was drawn, ``signoff/snavel.toml`` gained its cell entry but
+``signoff/crossings.toml`` did not, so the crossing rows kept simulating the buffer's schematic,
+and ``signoff sim signoff/crossings.toml tuning`` printed each row as "met on the schematic". The
+entry is now in both. With the drawn buffer the crossing rows moved by about 1 % at most
+(``crossing_startup_settings`` at ff_hot_low from 233.6 to 231.1 mV and ``crossing_tc`` at ff_wcs
+from 19.8 to 20.0 ppm/C, against the last clean-clone sign-off before the change; ``signoff sim
+signoff/crossings.toml BENCH --corner ss_bcs,ff_wcs,ff_hot_low``), and every one still holds.
