@@ -70,8 +70,8 @@ smallest parallel resistance and would otherwise start last and settle lowest.
 
 The buffer's outputs sit at about 0.62 V (0.49 V at ss_hot) with an output impedance of about
 110 ohm at 2.5 GHz, and drive the prescaler's first stage, whose clocked tails take the outputs
-through cap_cmim. The supply draws 4.50 mA at tt (model
-card of ``make model``).
+through cap_cmim. The supply draws 4.50 mA at tt at codes 0 to 2 and 4.95 mA at code 3 (the
+transistor runs of ``make model``).
 
 What the VCO needs from the PLL
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -98,7 +98,7 @@ section named.
      - 22 us after any ramp of 1 us or longer, 16 us after a dip
      - `Power-up and supply ramps`_
    * - Loop stability over the tuning gain
-     - -32 to -472 MHz/V over VT 0.1 to 1.1 V, -41 to -444 MHz/V over VT 0.2 to 0.9 V
+     - -28.5 to -457.8 MHz/V over VT 0.1 to 1.1 V, -41.4 to -451.9 MHz/V over VT 0.2 to 0.9 V
      - `Tuning`_
    * - Band search tolerance, pump window VT 0.2 V to VDD less 0.18 V
      - every band holds its channel from 0 to 105 C, and adjacent hold ranges overlap by 28.2 MHz
@@ -177,9 +177,8 @@ port is wideband.
 
 Two bits select one of four overlapping bands. Code 2 at VT 0.6 V is the nominal setting, at which
 the specification's frequency, start-up and phase-noise rows are judged. At tt the band-select of
-the TC rows finds 2.5 GHz in code 1 near VT 0.76 V (see `Temperature`_). The table gives each band
-at tt from the transistor runs of the model bench (``signoff sim signoff/snavel.toml model
---corner tt``, extracted core, 27 C).
+the TC rows finds 2.5 GHz in code 1 near VT 0.71 V at 1.2 V (see `Temperature`_). The table
+gives each band at tt from the transistor runs of the model bench (M, extracted core, 27 C).
 
 .. list-table::
    :header-rows: 1
@@ -193,40 +192,40 @@ at tt from the transistor runs of the model bench (``signoff sim signoff/snavel.
    * - 0
      - 0
      - 0
-     - 2.753
-     - 2.687
-     - 2.487
+     - 2.762
+     - 2.676
+     - 2.469
    * - 1
      - 0
      - 1
-     - 2.601
-     - 2.545
-     - 2.371
+     - 2.609
+     - 2.536
+     - 2.356
    * - 2
      - 1
      - 0
-     - 2.469
-     - 2.420
-     - 2.270
+     - 2.475
+     - 2.413
+     - 2.256
    * - 3
      - 1
      - 1
-     - 2.359
-     - 2.316
-     - 2.182
+     - 2.366
+     - 2.312
+     - 2.173
 
 Each band is flat near VT 0.1 V, where both varactor devices sit at the bottom of the PMOS
 depletion valley, and grows steeper toward VT 1.1 V, where the B devices' accumulation edge takes
-over. At the nominal setting the tuning gain is -214 MHz/V at tt and -201 to -230 MHz/V over the
-corners (``pn`` bench, 25 mV either side of VT 0.6 V, ``signoff run signoff/snavel.toml``,
-extracted core). Every band falls at every step of the ``tuning`` bench at every corner and every
-crossing, by at least 3.20 MHz over the four corners (ss_hot, S) and 3.01 MHz over the crossings
-(ss_cold_high, X). The smallest fall is always the first step, from VT 0.1 to 0.2 V, where each
-band is flattest.
+over. At the nominal setting the tuning gain is -285 MHz/V at tt and -271 to -300 MHz/V over the
+corners (``pn`` bench, 25 mV either side of VT 0.6 V, S, extracted core). Every band falls at
+every step of the ``tuning`` bench at every corner and at the crossings of
+``signoff/crossings.toml``, by at least 2.85 MHz over the four corners (ss_hot, S) and 2.75 MHz
+over those crossings (ss_bcs, SC). The smallest fall is always the first step, from VT 0.1 to
+0.2 V, where each band is flattest.
 
 .. image:: plots/tuning_gain.png
 
-The tuning gain changes about tenfold over VT, so your loop filter must keep the loop stable
+The tuning gain changes about fifteenfold over VT, so your loop filter must keep the loop stable
 over that whole range. The table gives its magnitude between adjacent VT points of the
 ``tuning`` bench over every code (run TG, drawn above). Every band is flattest at the bottom of
 VT, and code 3 is the flattest band and code 0 the steepest.
@@ -242,51 +241,50 @@ VT, and code 3 is the flattest band and code 0 the steepest.
      - Run
    * - tt
      - 1.2 V
-     - 32 to 460
-     - 42 to 395
-     - 175 to 239
+     - 30 to 447
+     - 45 to 401
+     - 240 to 290
      - TG
    * - ss_hot
      - 1.08 V
-     - 32 to 435
-     - 42 to 428
-     - 179 to 258
+     - 29 to 434
+     - 41 to 434
+     - 244 to 304
      - TG
    * - ss_cold
      - 1.08 V
-     - 32 to 472
-     - 41 to 444
-     - 169 to 257
+     - 30 to 458
+     - 43 to 452
+     - 230 to 311
      - TG
    * - ff_cold
      - 1.32 V
-     - 32 to 459
-     - 43 to 350
-     - 170 to 220
+     - 30 to 444
+     - 51 to 353
+     - 235 to 270
      - TG
    * - tt
      - 1.08 V
-     - 34 to 460
-     - 44 to 409
-     - 185 to 246
+     - 31 to 445
+     - 50 to 410
+     - 253 to 290
      - TG
    * - ff_cold
      - 1.08 V
-     - 35 to 464
-     - 51 to 377
-     - 186 to 228
+     - 34 to 447
+     - 65 to 374
+     - 255 to 266
      - TG
 
-Adjacent bands overlap by at least 77.6 MHz over the whole VT range (``cover_overlap``, ss_hot,
+Adjacent bands overlap by at least 98.6 MHz over the whole VT range (``cover_overlap``, ss_hot,
 S). A charge pump on a 1.08 V supply reaches only about VT 0.2 to 0.9 V, and inside that window
-the overlap is far smaller, because each band is flattest in its bottom 0.2 V. The ``tuning``
-bench prints it as ``overlap_pump_mhz``, a figure and not a row. The design aims at 21 MHz there,
-twice the drift of a 40 ppm/C tank over 0 to 105 C, and meets that aim only at ff_hot_low and
-at ff_cold on 1.08 V. The slow corners fall short (7.3 MHz at ss_hot and 9.6 MHz at ss_cold),
-and the smallest overlap is always between codes 2 and 1. At ss_cold_high codes 1 and 2
-leave a gap of 1.5 MHz inside the window (the window is that of a pump on 1.08 V, and that
-crossing runs at 1.32 V). If your charge pump cannot drive VT close to 0.1 and 1.1 V, your band
-search must allow for these figures.
+the overlap is smaller, because each band is flattest in its bottom 0.2 V. The ``tuning`` bench
+prints it as ``overlap_pump_mhz``, a figure and not a row. The design aims at 21 MHz there,
+twice the drift of a 40 ppm/C tank over 0 to 105 C, and meets that aim at every corner and at
+the crossings of ``signoff/crossings.toml``, with 29.7 MHz at ss_hot the least, and there the
+smallest overlap is always between codes 1 and 2. The ss_cold_high row of the table below
+describes an earlier core, before the band plan for the pump window, on which that crossing left a
+gap.
 
 .. list-table:: Monotonicity and overlap of the bands, ``tuning`` bench, extracted core
    :header-rows: 1
@@ -297,54 +295,54 @@ search must allow for these figures.
      - Overlap over VT 0.2 to 0.9 V, MHz
      - Run
    * - tt
-     - 3.21
-     - 88.7
-     - 13.0
+     - 2.95
+     - 110.2
+     - 37.8
      - S
    * - ss_hot
-     - 3.20
-     - 77.6
-     - 7.3
+     - 2.85
+     - 98.6
+     - 29.7
      - S
    * - ss_cold
-     - 3.21
-     - 85.3
-     - 9.6
+     - 3.00
+     - 107.3
+     - 34.1
      - S
    * - ff_cold
-     - 3.22
-     - 92.5
-     - 14.9
+     - 2.97
+     - 113.3
+     - 40.9
      - S
    * - ss_bcs
-     - 3.06
-     - 88.4
-     - 12.6
-     - SC, X
+     - 2.75
+     - 110.9
+     - 36.8
+     - SC
    * - ff_wcs
-     - 3.39
-     - 87.1
-     - 11.0
-     - SC, X
+     - 3.31
+     - 108.2
+     - 36.3
+     - SC
    * - ff_hot_low
-     - 3.47
-     - 98.0
-     - 26.5
-     - SC, X
+     - 3.05
+     - 117.2
+     - 47.8
+     - SC
    * - ss_cold_high
      - 3.01
      - 76.6
      - -1.5 (codes 1 and 2)
-     - X
+     - X, earlier core
    * - tt at 1.08 V
-     - 3.35
-     - 94.1
-     - 19.7
+     - 3.14
+     - 116.2
+     - 44.5
      - TG
    * - ff_cold at 1.08 V
-     - 3.50
-     - 104.1
-     - 27.0
+     - 3.42
+     - 125.1
+     - 51.5
      - TG
 
 Hold ranges over temperature
@@ -441,8 +439,9 @@ Every figure in this datasheet names its run by one of the keys below. The extra
 pair, varactor, bank, tail and buffer as drawn by ``layout/core.py`` and extracted by Magic
 (capacitance only, fingers merged by ``layout/merge.py``), with the coil's lumped model, the
 estimated wires between the blocks and the prescaler's schematic as the buffer's load. Runs
-made before the buffer was drawn (every key but S, SB, PR and PS) had the buffer's schematic and
-a divider input pair as its load, and ``signoff`` marked their figures "schematic".
+made before the buffer was drawn (every key but S, SC, SB, PR, PS, MS, BC, TC, TG and M) had the
+buffer's schematic and a divider input pair as its load, and ``signoff`` marked their figures
+"schematic".
 
 .. list-table::
    :header-rows: 1
@@ -521,13 +520,6 @@ a divider input pair as its load, and ``signoff`` marked their figures "schemati
      - ``signoff sim signoff/snavel.toml startup_settings --corner ss_hot,tt,ss_cold,ff_cold
        --schematic --samples 0 -j 3``
      - schematic
-   * - SS
-     - ``signoff sim signoff/snavel.toml BENCH --corner CORNER --samples 0 -j 3`` for the
-       ``startup``, ``pn``, ``tailtau``, ``swing`` and ``tc`` (``--at vdd=1.2``) benches, and
-       ``signoff sim benches/crossings.toml tc --corner ff_wcs --at vdd=1.2 --samples 0``, after
-       the tail's code-3 branch and the varactor's PC chain. The TC's tables under `Temperature`_
-       are from run S, before these changes, which moved the TC by -0.4 to +0.6 ppm/C
-     - extracted
 
 Electrical characteristics
 --------------------------
@@ -654,9 +646,9 @@ cell is a corner at which the row is not judged.
    * - Single-PMOS tank's TC, printed for comparison, ppm/C (``tc_single``)
      - none
      - 66.6
-     - 59.6 (TC)
+     - 61.6 (TC)
      -
-     - 79.5 (TC)
+     - 62.2 (TC)
      - S, TC
 
 The rows of the project's own configuration ``signoff/snavel.toml``:
@@ -792,8 +784,7 @@ runs and the budget that is still open, the envelope time constant at VT 1.1 V.
      - 261.86
      - 22.731
 
-The rows of ``signoff/crossings.toml`` at its three crossings (SC). ``make crossings`` gives the
-same figures (X), except the TC at ff_hot_low (see below).
+The rows of ``signoff/crossings.toml`` at its three crossings (SC).
 
 .. list-table::
    :header-rows: 1
@@ -805,53 +796,51 @@ same figures (X), except the TC at ff_hot_low (see below).
      - ff_hot_low
    * - Buffer output from 50 ns after the supply step, mV (``crossing_startup``)
      - at least 200
-     - 400
-     - 366
-     - 293
+     - 401
+     - 365
+     - 292
    * - Smallest buffer peak from 50 ns, every code at VT 0.1 and 1.1 V, mV
-       (``crossing_startup_settings``, ST)
+       (``crossing_startup_settings``)
      - at least 200
-     - 317.0
-     - 305.9
-     - 233.7
-   * - Latest start over the same settings, ns (``crossing_startup_settings_time``, ST)
+     - 314.5
+     - 303.8
+     - 231.1
+   * - Latest start over the same settings, ns (``crossing_startup_settings_time``)
      - at most 50
      - 14.3
      - 18.1
-     - 21.1
+     - 21.6
    * - Frequency TC at the setting nearest 2.5 GHz, ppm/C (``crossing_tc``)
      - at most 40
-     - 9.1 (code 2, VT 0.446 V)
-     - 39.7 (code 1, VT 0.603 V, SS)
-     - 9.7 (code 1, VT 0.818 V, 1.08 V)
+     - 15.3 (code 2, VT 0.484 V)
+     - 20.0 (code 1, VT 0.562 V)
+     - 18.9 (code 1, VT 0.755 V, 1.08 V)
    * - Lowest frequency, GHz (``crossing_cover_low``)
      - at most 2.3
-     - 2.242
-     - 2.132
-     - 2.218
+     - 2.233
+     - 2.122
+     - 2.211
    * - Highest frequency, GHz (``crossing_cover_high``)
      - at least 2.7
-     - 2.781
-     - 2.732
-     - 2.763
+     - 2.790
+     - 2.741
+     - 2.772
    * - Smallest sub-band overlap, MHz (``crossing_cover_overlap``)
      - at least 1
-     - 88.4
-     - 87.1
-     - 98.0
+     - 110.9
+     - 108.2
+     - 117.2
    * - Smallest fall of frequency between adjacent VT points, every code, MHz
        (``crossing_monotonic``)
      - at least 0
-     - 3.06
-     - 3.39
-     - 3.47
+     - 2.75
+     - 3.31
+     - 3.05
 
 The TC bench of ``crossing_tc`` runs at the crossing's own supply, so at ff_hot_low it runs at
-1.08 V, while ``make crossings`` runs it at 1.2 V, where it repeats the ff_cold setting (11.2 ppm/C,
-X). At ff_wcs the TC keeps 0.8 ppm/C of the row's 40 ppm/C. The design aimed at 20 ppm/C there and
-does not reach it. At ff_wcs the frequency falls with heat at every setting and falls faster above
-79 C, and a what-if on the schematic with the tracking divider replaced by an ideal linear bias
-gave no better than about 25 ppm/C (``doc/notes/tuning_fold.rst``).
+1.08 V, while ``make crossings`` runs it at 1.2 V, where it repeats the ff_cold setting. At ff_wcs
+the frequency falls with heat at every setting and falls faster above 79 C, and the TC of
+20.0 ppm/C sits at the 20 ppm/C that the design aimed at.
 
 Each drawn cell has its own configuration, which checks the kit's DRC deck (no violation),
 Magic and Netgen's LVS (match) and Magic's extraction, and judges one row of the block alone on
@@ -893,10 +882,10 @@ frequency over the range divided by the frequency at 27 C and by the 105 C span.
 tank (``tc_single``) is the same tank with one schematic PMOS a side in place of the varactor,
 DC-coupled to the tank with no tracking bias, and of about the same span as the drawn varactor
 (0.64 pF a side, ``varactor_q`` bench at tt, SB). It is judged by the same method. Run S judges
-the compensated tank at every TC corner and the single-PMOS tank at tt. The single-PMOS figures
-at ss_hot and ff_cold come from run TC.
+the compensated tank at every TC corner and the single-PMOS tank at tt. Run TC repeats both
+benches at the three corners and keeps each curve, which the table and the plot give.
 
-.. list-table:: Frequency shift from 27 C at 1.2 V, ppm
+.. list-table:: Frequency shift from 27 C at 1.2 V, ppm (TC)
    :header-rows: 1
 
    * - Tank, corner
@@ -906,67 +895,59 @@ at ss_hot and ff_cold come from run TC.
      - 79 C
      - 105 C
      - Box TC, ppm/C
-     - Run
    * - compensated, tt
-     - code 1, VT 0.760 V
-     - -28
-     - 1
-     - -106
-     - -740
-     - 7.1
-     - S
+     - code 1, VT 0.705 V
+     - -101
+     - 96
+     - 166
+     - 18
+     - 2.5
    * - single PMOS, tt
-     - code 3, VT 0.555 V
-     - 1510
-     - -1842
-     - -3976
-     - -6341
-     - 74.8
-     - S
+     - code 3, VT 0.519 V
+     - 1065
+     - -1614
+     - -3629
+     - -5928
+     - 66.6
    * - compensated, ss_hot
-     - code 1, VT 0.715 V
-     - 436
-     - -419
-     - -879
-     - -1762
-     - 20.9
-     - S
+     - code 1, VT 0.675 V
+     - 384
+     - -378
+     - -777
+     - -1414
+     - 17.1
    * - single PMOS, ss_hot
-     - code 3, VT 0.645 V
-     - 1178
-     - -1443
-     - -3145
-     - -5081
-     - 59.6
-     - TC
+     - code 3, VT 0.590 V
+     - 1072
+     - -1491
+     - -3312
+     - -5398
+     - 61.6
    * - compensated, ff_cold
-     - code 1, VT 0.827 V
-     - -567
-     - 445
-     - 613
-     - -61
-     - 11.2
-     - S
+     - code 1, VT 0.763 V
+     - -680
+     - 628
+     - 1208
+     - 1563
+     - 21.4
    * - single PMOS, ff_cold
-     - code 3, VT 0.490 V
-     - 1567
-     - -1985
-     - -4279
-     - -6779
-     - 79.5
-     - TC
+     - code 3, VT 0.464 V
+     - 856
+     - -1478
+     - -3422
+     - -5676
+     - 62.2
 
-At tt the compensation cuts the TC by a factor of 11. The compensated tank's frequency stays
-within 1762 ppm (4.4 MHz, at ss_hot and 105 C) of its 27 C value over the whole range at every
-corner, which the loop takes up with about 20 mV of VT at that corner's tuning gain. At ss_hot the
-frequency falls faster as the die heats, and the TC of 20.9 ppm/C misses the stretch figure of
-15 ppm/C.
+At tt the compensation cuts the TC by a factor of 26. The compensated tank's frequency stays
+within 1563 ppm (3.9 MHz, at ff_cold and 105 C) of its 27 C value over the whole range at every
+corner. At ss_hot the frequency falls as the die heats and at ff_cold it rises, and both miss the
+stretch figure of 15 ppm/C (17.1 and 21.4 ppm/C).
 
-Across the nominal band's middle at tt (code 2, ``tc_window`` bench at 1.2 V, S) the TC is 15.5,
-17.5 and 10.9 ppm/C at VT 0.35, 0.6 and 0.85 V. At tt the ``tc`` bench gives 8.2 ppm/C at 1.08 V
-(code 1, VT 0.755 V) and 5.6 ppm/C at 1.32 V (code 1, VT 0.772 V), and across the nominal band's
-middle at most 18.0 ppm/C at 1.14 V and 17.8 ppm/C at 1.26 V (SU). These supply points are
-figures, not rows.
+Across the nominal band's middle at tt (code 2, ``tc_window`` bench at 1.2 V, S) the TC is 13.8,
+11.6 and 2.3 ppm/C at VT 0.35, 0.6 and 0.85 V. On an earlier core, before the band plan for the
+pump window, the ``tc`` bench gave 8.2 ppm/C at 1.08 V and 5.6 ppm/C at 1.32 V at tt, and the
+nominal band's middle at most 18.0 ppm/C at 1.14 V and 17.8 ppm/C at 1.26 V (SU). These supply
+points are figures, not rows, and were not run again.
 
 The coil's series resistance rises 0.3 %/C, so its Q falls from about 10.9 at 0 C to 8.1 at
 105 C. In the whole VCO this pulls the frequency down by about 57 ppm/C, more than the 33 ppm/C
@@ -1110,8 +1091,8 @@ the ``tc_window`` bench, SU). The step kicks VT by about 7 mV through the bench'
 which returns in about 10 ns, so the later window is the better guide where your loop filter
 holds VT more stiffly. The bias corner is where the part of the coupled node's transfer from VDD
 that does not follow DC reaches half of its full value (AC run of the varactor alone). The pushing
-at an offset f is blended from both figures with that transfer H, as K(f) = K_dc + (K_fast - K_dc)
-|H(f) - H(0)| / |H(10 MHz) - H(0)|.
+at an offset f is blended from both figures with that transfer H, as ``K(f) = K_dc + (K_fast -
+K_dc) |H(f) - H(0)| / |H(10 MHz) - H(0)|``.
 
 .. list-table:: Supply noise and ripple that the VCO can take, by offset from the carrier
    :header-rows: 1
@@ -1205,7 +1186,7 @@ around the operating point, not from a noisy transient.
 
 The ``pn`` bench takes the loaded Q and the tank's parallel resistance from an .ac run of the
 tank with the pair's gates held at their bias, the noise factor from a .noise run of the same
-open-loop core, the tail's flicker corner (226 to 245 kHz over the corners) from a .noise run of
+open-loop core, the tail's flicker corner (228 to 247 kHz over the corners) from a .noise run of
 the tail's drain current, and the signal power from the settled amplitude of a transient, and
 puts them into Leeson's expression. The open-loop tank resonates higher than the oscillator,
 because the held gates no longer load it, so the carrier frequency is taken from the transient.
@@ -1232,24 +1213,24 @@ source adds its noise through the same tuning gain.
      - Tuning gain, MHz/V
    * - tt
      - -117.5
-     - -123.0
-     - -116.4
-     - -214
+     - -119.6
+     - -115.4
+     - -285
    * - ss_hot
      - -113.9
-     - -121.4
-     - -113.2
-     - -230
+     - -118.4
+     - -112.6
+     - -300
    * - ss_cold
      - -118.4
-     - -123.7
-     - -117.3
-     - -214
+     - -120.6
+     - -116.4
+     - -284
    * - ff_cold
      - -118.8
-     - -123.5
-     - -117.5
-     - -201
+     - -119.7
+     - -116.2
+     - -271
 
 The specification's -110 dBc/Hz holds at every corner, and its stretch figure of -118 dBc/Hz is
 missed at every corner.
@@ -1395,18 +1376,25 @@ sample that gives no value counts as failing.
 Crossings
 ---------
 
-``make crossings`` ran every bench that judges a row, the drawn blocks' own benches included, at
-the crossings of the ranges (X). Start-up at the nominal setting and at every setting, swing,
-device voltage, cover, monotonic tuning, phase noise, the TC, the filter time constant, the
-model's error, the pair's gm, the tail current and the varactor's Q hold at all four. The TC bench
-always runs at 1.2 V and sweeps its own temperature, so at the last two crossings it repeats the
-ff_cold and ss_hot settings. The bank's Q with both bits on, budgeted at tt only, reads 40.8 to
-47.9 at the crossings. The stretch TC of 15 ppm/C is missed at ff_wcs (39.2 ppm/C) and
-ss_cold_high (20.9 ppm/C), and the stretch phase noise at all four.
+The rows of ``signoff/crossings.toml`` at ss_bcs, ff_wcs and ff_hot_low are given under
+`Electrical characteristics`_ (SC). There, start-up over every code at VT 0.1 and 1.1 V holds with
+smallest peaks of 314.5, 303.8 and 231.1 mV, and every band falls at every step of the ``tuning``
+bench, by at least 3.05 MHz at ff_hot_low, where the bands once folded. The B devices' strips sit
+on VSS, so no inversion channel forms in them, and the bottom of VT no longer folds
+(``doc/notes/tuning_fold.rst``). You can select a band at any VT from 0.1 to 1.1 V. Across the
+nominal band's middle (code 2, VT 0.35, 0.6 and 0.85 V, ``tc_window`` bench at the crossing's
+supply) the worst TC is 25.9 ppm/C at ss_bcs, 27.7 ppm/C at ff_wcs and 12.8 ppm/C at ff_hot_low
+(SC). A band change with the bits' edges of 10 ns holds the device voltage at all four crossings,
+with 1.599 V at ss_cold_high (BC, `Band changes`_).
 
-Start-up over every code at VT 0.1 and 1.1 V (ST) holds at all four crossings, with smallest
-peaks of 317.0, 305.9, 233.7 and 346.6 mV and latest starts of 14.3, 18.1, 21.1 and 16.2 ns at
-ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
+``make crossings`` ran every bench that judges a row, the drawn blocks' own benches included, at
+the crossings of the ranges (X), on an earlier core, before the band plan for the pump window, and
+was not run again, so this paragraph and the table below describe that core. Start-up at the
+nominal setting and at every setting, swing, device voltage, cover, monotonic tuning, phase
+noise, the TC, the filter time constant, the model's error, the pair's gm, the tail current and
+the varactor's Q held at all four. The TC bench always runs at 1.2 V and sweeps its own
+temperature, so at the last two crossings it repeats the ff_cold and ss_hot settings. The bank's
+Q with both bits on, budgeted at tt only, read 40.8 to 47.9 at the crossings.
 
 .. list-table:: Crossings (X)
    :header-rows: 1
@@ -1456,18 +1444,6 @@ ss_bcs, ff_wcs, ff_hot_low and ss_cold_high.
      - 3.01
      - -117.6
      - 20.9 (1, 0.715 V)
-
-At ff_hot_low every band falls at every step of the ``tuning`` bench, by at least 3.47 MHz, and
-the smallest fall is the first step from VT 0.1 V (SC, X). The B devices' strips sit on VSS, so
-no inversion channel forms in them, and the bottom of VT no longer folds there
-(``doc/notes/tuning_fold.rst``). You can select a band at any VT from 0.1 to 1.1 V.
-
-Across the nominal band's middle (code 2, VT 0.35, 0.6 and 0.85 V, ``tc_window`` bench at 1.2 V)
-the worst TC is 21.2 ppm/C at ss_bcs, 10.1 ppm/C at ff_hot_low and 27.0 ppm/C at ss_cold_high
-(X). At ff_wcs it is 32.4, 44.8 and 45.0 ppm/C, over the 40 ppm/C that the ``tc_window`` row sets
-at tt. That row is judged at tt only, so this is a figure and not a failed row, but if your PLL
-holds code 2 near VT 0.6 V at fast devices with worst-case passives, expect up to 45 ppm/C. The
-setting that the band-select picks at ff_wcs (code 1, VT 0.606 V) gives 39.2 ppm/C.
 
 Layout
 ------
@@ -1648,8 +1624,9 @@ The model bench fits each code's ten coefficients by least squares from 40 power
 runs of the extracted core: every code at VT 0.1, 0.35, 0.6, 0.85 and 1.1 V, at 27 C and at a
 second temperature (the corner's own, or 105 C at a 27 C corner). The amplitude of each code is
 the mean of its runs at 27 C, and ``vcm``, ``isup`` and ``riref`` are means over every run at
-27 C. The card at tt (M) holds amp0 to amp3 of 382, 341, 372 and 336 mV, ``vcm`` 0.624 V,
-``isup`` 4.50 mA and ``riref`` 3.13 kohm.
+27 C. The card at tt (M) holds amp0 to amp3 of 383, 341, 372 and 400 mV, ``vcm`` 0.624 V,
+``isup`` 4.61 mA (the mean of 4.50 mA at codes 0 to 2 and 4.95 mA at code 3) and ``riref``
+3.13 kohm.
 
 .. image:: plots/model_tuning.png
 
@@ -1657,10 +1634,11 @@ the mean of its runs at 27 C, and ``vcm``, ``isup`` and ``riref`` are means over
 
 The bench then runs the compiled model at every code and checks it against 16 transistor runs
 that were not fitted: every code at VT 0.225, 0.475, 0.725 and 0.975 V at the corner's
-temperature. The row ``model`` takes the largest error. At tt the errors lie between -0.060 % and
-+0.086 % (code 1, VT 0.975 V). The model's own output gives 2.4204 GHz at the nominal setting
-against 2.421 GHz from the transistors (S), a tuning gain of -202 MHz/V from VT 0.55 to 0.65 V,
-2.1823 to 2.7533 GHz over the codes, and at least 87.7 MHz between adjacent codes (M).
+temperature. The row ``model`` takes the largest error. At tt the errors lie between -0.143 % and
++0.211 % (code 1, VT 0.225 V). The model's own output gives 2.4131 GHz at the nominal setting, a
+tuning gain of -253 MHz/V from VT 0.55 to 0.65 V, 2.1729 to 2.7621 GHz over the codes, and at
+least 83.4 MHz between adjacent codes (M). Its tuning gain is a slope over 0.1 V of the fitted
+quartic, so it differs from the ``pn`` bench's -285 MHz/V over 0.05 V of the transistors.
 
 .. list-table:: Model frequency error against the extracted core (``model`` row, at most 0.5 %)
    :header-rows: 1
@@ -1669,19 +1647,19 @@ against 2.421 GHz from the transistors (S), a tuning gain of -202 MHz/V from VT 
      - Largest error, %
      - Run
    * - tt
-     - 0.086 (code 1, VT 0.975 V, 27 C)
+     - 0.211 (code 1, VT 0.225 V, 27 C)
      - M
    * - ss_hot
-     - 0.057 (code 3, VT 0.475 V, 105 C)
+     - 0.152 (code 1, VT 0.475 V, 105 C)
      - M
    * - ss_cold
-     - 0.047 (code 3, VT 0.975 V, 0 C)
+     - 0.127 (code 1, VT 0.225 V, 0 C)
      - M
    * - ff_cold
-     - 0.125 (code 1, VT 0.225 V, 0 C)
+     - 0.264 (code 1, VT 0.225 V, 0 C)
      - M
    * - ss_bcs, ff_wcs, ff_hot_low, ss_cold_high
-     - 0.048, 0.198, 0.178, 0.036
+     - 0.048, 0.198, 0.178, 0.036 (earlier core)
      - X
 
 The model leaves out the following, and you must not rely on it for them:

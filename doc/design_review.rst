@@ -431,6 +431,12 @@ since been drawn; the datasheet gives the extracted figures.
      - S
      - The buffer's cell entry was added. Every crossing row still holds.
      - ``signoff run signoff/crossings.toml``
+   * - F34
+     - Figures keyed to the sign-off run (TC table, tuning gain, model card) described earlier
+       cores, and the kept card lay nearly 1 % off.
+     - M
+     - Refreshed from the present core's runs.
+     - ``make tc-corners``, ``make model``, ``make tuning-gain``
    * - DR25
      - The bands fold at the bottom of VT. At ff, 1.08 V, 105 C, res and cap bcs every code rises
        from VT 0.1 to 0.2 V, by 10.6 to 15.8 MHz on a 0.1 V grid, before it falls, so a loop that

@@ -61,10 +61,11 @@ Cause
 
 While a bit is on, its pull-downs hold both of its plates at VSS. When it turns off the plates
 start from VSS, the tank's swing couples onto them through the bit's cap_cmim, and the weak
-pull-up recharges them toward VDD so slowly that bit 1's are still at 0.26 V 40 ns later
-(ss_cold_high). The pull-up therefore sees VDD plus the plates' excursion below VSS. With a 10 ns ramp both plates of a bit dip evenly, to -0.24 V at
-ss_cold_high and -0.18 to -0.24 V at ff_cold, which is the coupled swing. A 100 ps edge adds the
-switch's gate charge, which it dumps onto the plates unevenly with the tank's phase at that
+pull-up recharges them toward VDD so slowly that bit 1's are still at 0.26 V 40 ns after the
+change began (ss_cold_high). The pull-up therefore sees VDD plus the plates' excursion below VSS.
+With a 10 ns ramp both plates of a bit dip evenly, to -0.24 to -0.28 V at ss_cold_high and -0.18
+to -0.24 V at ff_cold, which is the coupled swing. A 100 ps edge adds the switch's gate charge,
+which it dumps onto the plates unevenly with the tank's phase at that
 instant: one plate of bit 0 fell to -0.46 V and the other to -0.18 V at ss_cold_high.
 
 Fix

@@ -64,12 +64,12 @@ The schematic carried 10 fF on each output (XCWP, XCWN), an estimate for about 5
 divider, and nothing on the inputs beyond the followers' own gate capacitance. Both estimates are
 removed. The extraction gives the following wiring capacitance, the same on both sides.
 
-=========  ========  ==========================================
-Net        Wiring    Split
-=========  ========  ==========================================
-INP, INN   4.6 fF    2.0 fF to VDD, 2.0 fF to OUTP, 0.7 fF to VSS
-OUTP, OUTN 19.7 fF   8.0 fF to VDD, 5.5 fF to VB, 4.2 fF to VSS, 2.0 fF to INP
-=========  ========  ==========================================
+==========  ========  ===============================================================
+Net         Wiring    Split
+==========  ========  ===============================================================
+INP, INN    4.6 fF    2.0 fF to VDD, 2.0 fF to OUTP, 0.7 fF to VSS
+OUTP, OUTN  19.7 fF   8.0 fF to VDD, 5.5 fF to VB, 4.2 fF to VSS, 2.0 fF to INP
+==========  ========  ===============================================================
 
 The tank sees 4.6 fF more a side, of which the 2.0 fF to the output is mostly bootstrapped by the
 follower. Most of the output's load lies inside the devices: the follower's interleaved source and

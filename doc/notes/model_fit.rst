@@ -40,7 +40,8 @@ The cubic through four points leaves less than half of the limit at ss_hot, wher
 knee near VT 0.9 V is sharpest. The model therefore uses the quartic through five points at each
 temperature (ten coefficients a code), which costs 40 fitting runs and 16 checking runs a corner,
 against 32 and 12 for the cubic. The six-point fit would halve the error again for 8 more runs a
-corner, which CI's time does not need to pay while the margin is over two.
+corner, which CI does not spend. On the core as it now stands the largest error is 0.264 % at
+ff_cold (below), a margin of 1.9 against the limit.
 
 Result
 ------
@@ -58,22 +59,23 @@ compiled card), the largest frequency error at VT 0.225, 0.475, 0.725 and 0.975 
    * - tt
      - 27 and 105 C
      - 27 C
-     - 0.167 % (code 1, VT 0.975 V)
+     - 0.211 % (code 1, VT 0.225 V)
    * - ss_hot
      - 27 and 105 C
      - 105 C
-     - 0.070 % (code 1, VT 0.475 V)
+     - 0.152 % (code 1, VT 0.475 V)
    * - ss_cold
      - 27 and 0 C
      - 0 C
-     - 0.091 % (code 1, VT 0.975 V)
+     - 0.127 % (code 1, VT 0.225 V)
    * - ff_cold
      - 27 and 0 C
      - 0 C
-     - 0.212 % (code 1, VT 0.975 V)
+     - 0.264 % (code 1, VT 0.225 V)
 
-``make crossings`` (``doc/crossings.txt``) runs the same bench at the crossings of the ranges:
-0.068 % at ss_bcs, 0.269 % at ff_wcs, 0.264 % at ff_hot_low and 0.058 % at ss_cold_high.
+``make crossings`` (``doc/crossings.txt``) ran the same bench at the crossings of the ranges on an
+earlier core, before the band plan for the pump window: 0.068 % at ss_bcs, 0.269 % at ff_wcs,
+0.264 % at ff_hot_low and 0.058 % at ss_cold_high.
 
 At most points the model reads high at VT 0.225 and 0.975 V and low at 0.475 V, the shape of a
 quartic's interpolation error. At tt the check runs at 27 C, so the fitted temperature slope is judged only

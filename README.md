@@ -49,18 +49,18 @@ capacitors bcs or wcs) and at ff_hot_low (fast devices, 1.08 V, 105 C, bcs). The
 | Tank swing, single-ended, any band | at most 300 mV | 281.9 mV | ff_cold |
 | Largest MOS gate or drain voltage | at most 1.65 V | 1.542 V | ff_cold |
 | Same, from a band change on, code 3 and 1 to code 0 at VT 0.1 V, bits ramped over 10 ns (project's own row) | at most 1.65 V | 1.559 V (1.599 V at ss_cold_high, `signoff sim benches/crossings.toml band_change`, as `make crossings` runs it) | ff_cold |
-| Lowest frequency | at most 2.3 GHz | 2.212 GHz (2.234 GHz at ss_bcs) | ff_cold |
-| Highest frequency | at least 2.7 GHz | 2.762 GHz (2.742 GHz at ff_wcs) | tt |
+| Lowest frequency | at most 2.3 GHz | 2.212 GHz (2.233 GHz at ss_bcs) | ff_cold |
+| Highest frequency | at least 2.7 GHz | 2.762 GHz (2.741 GHz at ff_wcs) | tt |
 | Sub-band overlap | at least 1 MHz | 98.6 MHz | ss_hot |
-| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 21.4 ppm/C (19.8 ppm/C at ff_wcs) | ff_cold |
+| Frequency TC at 2.5 GHz, 0 to 105 C, 1.2 V | at most 40 ppm/C | 21.4 ppm/C (20.0 ppm/C at ff_wcs) | ff_cold |
 | Phase noise at 1 MHz (Leeson estimate and varactor-bias FM) | at most -110 dBc/Hz | -112.6 dBc/Hz | ss_hot |
 | Supply power, reference included | at most 9.6 mW | 5.70 mW | tt |
 | Tail filter time constant | at most 5 ns | 3.70 ns | ss_hot |
 | Model frequency against transistors, VT between the fitted points | at most 0.5 % | 0.264 % | ff_cold |
 | Tuning monotonic, eight VT points (project's own row) | every step falls | 2.85 MHz smallest fall (2.75 MHz at ss_bcs) | ss_hot |
-| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.8 ppm/C at tt; 27.5 ppm/C at ff_wcs | tt, every crossing |
+| TC of the nominal code at VT 0.35, 0.6 and 0.85 V (project's own row) | at most 40 ppm/C | 13.8 ppm/C at tt; 27.7 ppm/C at ff_wcs | tt, every crossing |
 | Band order of the fitted model, smallest fall from one code to the next (project's own row) | at least 0 | 83.4 MHz | tt |
-| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 235.5 mV (233.6 mV at ff_hot_low) | ss_hot |
+| Start-up at every code with VT 0.1 and 1.1 V, smallest buffer peak from 50 ns (project's own row) | at least 200 mV | 235.5 mV (231.1 mV at ff_hot_low) | ss_hot |
 | Same, latest start (project's own row) | at most 50 ns | 24.1 ns (21.6 ns at ff_hot_low) | ss_hot |
 | Hold overlap of adjacent bands, pump window VT 0.2 V to VDD less 0.18 V, 0 to 105 C (project's own row) | at least 15 MHz | 28.2 MHz (46.9 MHz at ff_hot_low in `make hold`) | ss_hot |
 | Union of the hold ranges, lowest and highest (project's own rows) | at most 2.295 GHz, at least 2.705 GHz | 2.220 GHz at ff_cold, 2.756 GHz at tt (2.264 GHz at ss_bcs, 2.733 GHz at ff_wcs in `make hold`) | every corner |
@@ -93,9 +93,11 @@ ss_hot). The same tank with a single PMOS varactor and no tracking bias gives 66
 process, passives and supply and the bench sets every temperature itself. The figures above are
 from `make test` on a clean clone with an empty HOME, the `make hold` figures from its record
 `doc/hold.txt` (made before the buffer was drawn and the prescaler replaced its earlier load).
-The records of `make tc-corners`, `make supply`, `make iref-tc`, `make tuning-gain`, `make
-divider` and `make crossings` in `doc/` were made on the core before the band plan for the pump
-window and were not run again, so the datasheet's figures taken from them describe that core. Every open item, with its reason, is in `signoff/pending`, and `make test`
+The records of `make tc-corners`, `make tuning-gain` and `make model` (its card
+`tests/cases/model_tt.mod` and its plots) were made on the present core. Those of `make supply`,
+`make iref-tc`, `make divider` and `make crossings` in `doc/` were made on the core before the band
+plan for the pump window and were not run again, so the datasheet's figures taken from them
+describe that core. Every open item, with its reason, is in `signoff/pending`, and `make test`
 prints it.
 
 The datasheet (`doc/datasheet.rst`, section "What the VCO needs from the PLL") gives what the rows
@@ -103,7 +105,8 @@ do not judge and your PLL must allow for, all on the extracted core: at 1 MHz at
 of supply noise and 10 uV of ripple, because the pushing above the coupled nodes' 36 to 57 kHz
 bias corner is about +200 MHz/V against +9 MHz/V at DC at tt, and a 22 us wait before a band
 search after a slow supply ramp (both `make supply`), IREF drifting by -1800 to +6500 ppm/K at
-most (`make iref-tc`), and a tuning gain of -32 to -472 MHz/V (`make tuning-gain`).
+most (`make iref-tc`), a tuning gain of -28.5 to -457.8 MHz/V (`make tuning-gain`), and edges of
+10 ns or slower on B0 and B1 (`band_change` bench).
 
 ## Ports
 
