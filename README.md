@@ -153,7 +153,7 @@ cell's configuration (DRC, LVS, extraction and one row of the block alone), on
 `signoff/snavel.toml` (every row of the specification on the extracted core), and the
 mismatch row's 30 samples on the schematic. The last line is the verdict of the specification's
 configuration, and only `SIGNOFF PASS` is signed off. On 8 cores, `.ci/run` (which calls `make test`) took
-39.2 minutes (17:27 to 18:06, with `make sim` on another clone beside it for its last 4 minutes) on a clean clone with an empty HOME, the Python environment and extraction included, over the 30 minutes that CI aims at (32.8 and 35.7 minutes in two earlier runs of this core). The prescaler's first stage as the buffer's load in every bench and the whole prescaler in `startup` cost about a fifth more CPU than the earlier divider input pair did, and sharing the tuning, hold and model runs in one bench is the step left to win it back. `SIGNOFF OPEN` means that everything that
+43.5 minutes (04:46 to 05:29, nothing else running) on a clean clone with an empty HOME, the Python environment and extraction included, over the 30 minutes that CI aims at (39.2 minutes before the band change bench was added and the crossings' rows were given the drawn buffer). The prescaler's first stage as the buffer's load in every bench and the whole prescaler in `startup` cost about a fifth more CPU than the earlier divider input pair did, and sharing the tuning, hold and model runs in one bench is the step left to win it back. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`.
 
 The Verilog-A model `model/snavel_vco.va` is fitted by the `model` bench from extracted core
