@@ -3,8 +3,8 @@
 .option klu
 
 * bits' drive, as the datasheet names it: a 10 ns ramp from the logic level through 500 ohm
-* A 100 ps edge pulls the released plates below VSS through the switch's gate and puts up to
-* 1.78 V across a plate pull-up at ss_cold_high.
+* A 100 ps edge adds the switch's gate charge to the released plates' dip below VSS and puts up
+* to 1.78 V across a plate pull-up at ss_cold_high.
 .param vtune=0.1 bit0=1 bit1=1 edge=10n rbit=500
 .include benches/powered.sp
 .csparam edge={edge}

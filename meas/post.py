@@ -293,7 +293,10 @@ def bit_change(vectors, start, end):
         leaves = np.nonzero(np.abs(source - before * level) > BIT_MOVES)[0]
         moved = time[max(leaves[0] - 1, 0)]
         first = moved if first is None else min(first, moved)
-        leaves_at, arrives_at = (crosses(time, pin, share * level, moved) for share in ((0.9, 0.1) if before else (0.1, 0.9)))
+        # a rising edge is timed as the falling edge of the pin's negative
+        sign = 1 if before else -1
+        leaves_at, arrives_at = (vco.falls_below(time, sign * pin, sign * share * level, moved)
+                                 for share in ((0.9, 0.1) if before else (0.1, 0.9)))
         fastest = min(fastest, arrives_at - leaves_at)
     if first is None:
         raise vco.MeasureError("no bit changes")
@@ -304,17 +307,6 @@ def bit_change(vectors, start, end):
         if read != code:
             raise vco.MeasureError(f"the pins read code {read} from {span[0] * 1e9:.2f} ns, not {code}")
     return first, fastest
-
-
-def crosses(time, signal, level, after):
-    """First time after `after` at which the signal passes level in either direction, linearly interpolated."""
-    side = signal >= level
-    index = np.nonzero((side[:-1] != side[1:]) & (time[1:] >= after))[0]
-    if len(index) == 0:
-        raise vco.MeasureError(f"the bit's pin never passes {level:.3f} V")
-    first = index[0]
-    share = (level - signal[first]) / (signal[first + 1] - signal[first])
-    return float(time[first] + share * (time[first + 1] - time[first]))
 
 
 def recharging(vectors, start, end):
